@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was read by three reviewers before any cell was drawn, one on ordinary operation, one on
+limits, errors and mode changes, and one on the budgets. Their decks ran on the kit's SPICE netlists
+and model corners. Seven findings survived and the plan was changed as below. No requirement of the
+specification was eased. The last column names the test or run that covers the fix in this
+repository, or says that it is not built yet, in which case signoff/pending has a row for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Energy per cycle counted the kit buffers that drive CLK and D. With D held, sg13g2_dfrbp_1
+       and its buffers take 36 to 38 fJ at tt and the buffers alone 10.6 to 12.6 fJ, so a
+       flip-flop that takes nothing would still score 0.29 at 0% activity, above the 0.25 limit.
+     - high
+     - The flops bench runs the same buffers without a flip-flop in the same deck and subtracts
+       their energy. The limits stand.
+     - Not built yet: flops bench, and the hand check that 2 fF at 100 MHz and 1.2 V comes out
+       at 2.9 fJ per cycle.
+   * - 2
+     - The retention bench powered off through scdoze_hdrsw_1 with one flip-flop as load. The off
+       switch leaks as much as the flip-flop, VDD settles at 0.6 to 0.97 V, and the held rows pass
+       with a dead balloon latch.
+     - high
+     - The retention bench cuts VDD with its own ramp to 0 V and requires the slave node below
+       120 mV (row retention_slave_lost). Standby power is taken at the flip-flop's own VDDAO
+       pin. The slice bench holds the real switches to 120 mV (row slice_supply_off), with an
+       NMOS discharge device as the fallback.
+     - Not built yet: retention and slice benches.
+   * - 3
+     - The flow buffers ports unless DONT_BUFFER_PORTS is 1, and the resizer may buffer long
+       nets. A kit buffer on SLEEP falls with VDD and turns the switches back on near 0.6 V.
+       ISO and DOUT lose their clamps the same way.
+     - high
+     - DONT_BUFFER_PORTS = 1, set_dont_touch on every always-on net, every scdoze cell in
+       DONT_USE_CELLS, and our own check of the final ODB that fails on a kit cell on an
+       always-on net or an always-on cell in a gated row.
+     - Not built yet: the slice flow and the always-on check with its test (a kit buffer on
+       SLEEP must fail); rows slice_isolated and slice_sleep_held.
+   * - 4
+     - The synchroniser and the counter return from power-off in an arbitrary state. With COMP
+       high, three of the four synchroniser states load the counter into the memory within two
+       clocks of wake and destroy the restored code.
+     - high
+     - LOAD is gated by ARM, an always-on input held low from SAVE until the next ramp.
+     - Not built yet: slice bench, all four start states by .ic, COMP at 0 and 1, DOUT read
+       three clocks after wake (row slice_code_held).
+   * - 5
+     - The minimum-leakage search chose each DOUT clamp alone, so every bit got scdoze_iso1_1,
+       scdoze_iso0_1 left the slice and the routed check failed. Nothing placed scdoze_hdrsw_2 or
+       every filler width either.
+     - high
+     - Clamps also sit between the counter and the incrementer. The search is held to vectors
+       that use both clamps and reports the unconstrained optimum beside the chosen one. The
+       switch chain uses both drives and the fill uses every width.
+     - Not built yet: the search and the slice; signoff's routed check.
+   * - 6
+     - The slice limit compared deep standby with the slice's own light standby, so better gated
+       cells or a better vector made the ratio worse (0.22 at tt, 0.23 at ss, against 0.2).
+     - medium
+     - Deep standby is compared with the light standby of a kit-only reference slice from the
+       same RTL. The slice limit is 0.3, and the retention flip-flop's standby limit is 0.3 of
+       the leakage of sg13g2_dfrbp_1.
+     - Not built yet: rows slice_deep_standby and retention_standby_power.
+   * - 7
+     - Reaching codes 0x2AA and 0x155 from reset takes 682 cycles, 23 to 43 min per corner,
+       more than the whole sign-off budget.
+     - medium
+     - The counter is preset with .ic just below each code, and each case runs a few cycles.
+       The slice bench has its own line in the CI budget.
+     - Not built yet: slice bench. The CI wall time is given in each closing note.
+
+Findings after the review
+-------------------------
+
+These were found while the first cell was built. They change the plan's statement that the
+dual change-sensing flip-flop has 24 transistors and no floating node.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 8
+     - In a 24-transistor reconstruction of the dual change-sensing flip-flop, a sensing node
+       (DCS-1 or DCS-2) floats low while CLK is high once D has changed after the edge. With CLK
+       held high for 500 us at tt, 25 C, it leaked up to 0.55 V, near the threshold of the slave's
+       set device.
+     - high
+     - Two weak keepers (0.30/0.50 um NMOS), gated by the slave nodes, tie the idle sensing node to
+       the clock foot while CLK is high. The cell has 26 transistors. doc/dcsff.md gives the
+       reason and the figures.
+     - doc/dcsff.md and its runs; the logic check and the toggle bench on the extracted netlist.
