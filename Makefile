@@ -6,8 +6,9 @@ CELLS    := scdoze_dcsff_1
 CORNERS  := tt_1p20V_25C ss_1p08V_125C
 CONFIG   := signoff/scdoze.toml
 JOBS     ?= $(shell nproc)
+KIT_FLOP := sg13g2_dfrbp_1
 
-.PHONY: all layout extract lib views unit test clean
+.PHONY: all layout extract lib views views-lib unit test clean
 .DELETE_ON_ERROR:
 
 all: layout extract lib
@@ -18,11 +19,20 @@ layout:
 
 # EXTRACTION
 
-extract:
+extract: layout
+	signoff extract $(CONFIG) $(CELLS) $(KIT_FLOP)
 
 # CHARACTERISATION
 
-lib:
+lib: extract
+	tclsh char/char.tcl -config $(CONFIG) -netlists build/extracted -lef build/lef \
+		-out build/lib -runs build/char -jobs $(JOBS) $(CELLS)
+
+views: views-lib
+
+views-lib: lib
+	mkdir -p lib
+	cp build/lib/*.lib lib/
 
 # COMMITTED VIEWS
 
@@ -31,8 +41,11 @@ views:
 # TESTS
 
 unit:
+	tclsh char/tests/all.tcl
 
 test: all unit
+	@echo "signoff/pending:"
+	@cat signoff/pending
 	signoff run $(CONFIG)
 
 clean:

@@ -1,0 +1,519 @@
+# Measurements of a flop at one corner. Each procedure is a pool task: it
+# builds decks, runs them through pool::simulate and returns figures in
+# seconds, farads and watts. A measurement that cannot be made fails.
+
+namespace eval measure {
+    variable quick 50e-12
+    variable light 1e-15
+    variable pushout 0.10
+    variable glitch 0.10
+    variable steps 10
+    variable longest 50e-12
+}
+
+# CONTEXT
+
+proc measure::context {name cell ports netlist corner} {
+    return [dict create name $name cell $cell ports $ports netlist $netlist corner $corner \
+        vdd [dict get $corner vdd]]
+}
+
+proc measure::outputs {context} {
+    return [dict get $context cell outputs]
+}
+
+# Time for an output to settle after its clock edge has ended, from the load
+# it drives. The slow corner takes half as long again.
+proc measure::settle {context load} {
+    set time [expr {2e-9 + 30e3 * $load}]
+    if {[dict get $context corner process] eq "ss"} {
+        set time [expr {$time * 1.5}]
+    }
+    return $time
+}
+
+# A deck of the cell driven by the edges given. waves maps clock and data to
+# {start_level {{time slew} ...}}. Ties and supplies are held by DC sources.
+proc measure::deck {context title waves loads control} {
+    set cell [dict get $context cell]
+    set vdd [dict get $context vdd]
+    set sources [dict create [dict get $cell power] $vdd [dict get $cell ground] 0]
+    dict for {pin level} [dict get $cell ties] {
+        dict set sources $pin [expr {$level ? $vdd : 0}]
+    }
+    foreach role {clock data} {
+        set pin [dict get $cell $role]
+        if {![dict exists $waves $pin]} {
+            error "deck $title has no wave for $pin"
+        }
+        lassign [dict get $waves $pin] level edges
+        if {[llength $edges]} {
+            dict set sources $pin [spice::pwl $level $edges 0 $vdd]
+        } else {
+            dict set sources $pin [expr {$level ? $vdd : 0}]
+        }
+    }
+    set loading {}
+    foreach pin [dict keys [outputs $context]] {
+        dict set loading $pin [dict get $loads $pin]
+    }
+    return [spice::deck "[dict get $context name] $title" [dict get $context corner] \
+        [dict get $context netlist] [dict get $context name] [dict get $context ports] \
+        $sources $loading $control]
+}
+
+# ngspice's own step control sets the accuracy of these edges; a cap on the
+# step below 50 ps moved no delay by more than 0.2% and took up to six times
+# as long.
+proc measure::tran {stop} {
+    variable longest
+    return [format "tran %.4g %.9g 0 %.4g" [expr {$longest / 10}] $stop $longest]
+}
+
+# The level an output shows for a stored value.
+proc measure::shows {context pin stored} {
+    expr {[dict get $context cell outputs $pin] eq "IQ" ? $stored : !$stored}
+}
+
+proc measure::all_loads {context load} {
+    set loads {}
+    foreach pin [dict keys [outputs $context]] {
+        dict set loads $pin $load
+    }
+    return $loads
+}
+
+# CLOCK TO OUTPUT
+
+# Delay and slew of every output at one input slew and load. The flop stores 0,
+# D rises, the measured clock edge stores 1, D falls and the next measured
+# edge stores 0. Each figure is {delay transition} by the library's 50% and
+# 20-80% thresholds.
+proc measure::delays {context slew load} {
+    variable quick
+    set cell [dict get $context cell]
+    set vdd [dict get $context vdd]
+    set ramp [spice::ramp $slew]
+    set wait [settle $context $load]
+    set first [expr {max(2.5e-9, 1e-9 + $wait) + $ramp / 2}]
+    set second [expr {$first + $ramp / 2 + $wait + 1.5e-9 + $ramp / 2}]
+    set stop [expr {$second + $ramp / 2 + $wait}]
+    set release [expr {$first + $ramp / 2 + $wait}]
+    set clock [list 0 [list [list 0.5e-9 $quick] [list 1.5e-9 $quick] [list $first $slew] \
+        [list $release $quick] [list $second $slew]]]
+    set data [list 0 [list [list 2.0e-9 $quick] [list [expr {$release + 0.75e-9}] $quick]]]
+    set control [list [tran $stop]]
+    set names {}
+    foreach {pin state} [outputs $context] {
+        set node [spice::node $pin]
+        foreach {mark share} {50 0.5 20 0.2 80 0.8} {
+            set volts [expr {$share * $vdd}]
+            foreach {tag time} [list a $first b $second] {
+                set direction [expr {[shows $context $pin [expr {$tag eq "a"}]] ? "rise" : "fall"}]
+                lappend control [format "meas tran %s_%s%s when v(%s)=%.6g %s=1 td=%.6g" \
+                    $node $tag $mark $node $volts $direction [expr {$time - $ramp / 2}]]
+                lappend names ${node}_$tag$mark
+            }
+        }
+        foreach {tag time} [list s0 [expr {$first - $ramp / 2}] s1 [expr {$second - $ramp / 2}] s2 [expr {$stop - 1e-12}]] {
+            lappend control [format "meas tran %s_%s find v(%s) at=%.6g" $node $tag $node $time]
+            lappend names ${node}_$tag
+        }
+    }
+    set waves [dict create [dict get $cell clock] $clock [dict get $cell data] $data]
+    set text [pool::simulate [deck $context "delay at slew $slew load $load" $waves [all_loads $context $load] $control]]
+    set values [spice::results $text $names]
+    set result {}
+    foreach {pin state} [outputs $context] {
+        set node [spice::node $pin]
+        foreach {tag stored} {s0 0 s1 1 s2 0} {
+            set level [dict get $values ${node}_$tag]
+            set want [expr {[shows $context $pin $stored] * $vdd}]
+            if {abs($level - $want) > 0.1 * $vdd} {
+                error "$pin is at $level V where it should stand at $want V ($tag): it did not settle or store"
+            }
+        }
+        foreach {tag time} [list a $first b $second] {
+            set edge [expr {[shows $context $pin [expr {$tag eq "a"}]] ? "rise" : "fall"}]
+            set delay [expr {[dict get $values ${node}_${tag}50] - $time}]
+            set transition [expr {abs([dict get $values ${node}_${tag}80] - [dict get $values ${node}_${tag}20])}]
+            dict set result $pin $edge [list $delay $transition]
+        }
+    }
+    return $result
+}
+
+# INPUT CAPACITANCE
+
+# Charge over swing of one input pin, rising and falling, with the other input
+# and the stored value as given. The window runs from the start of the edge
+# until the cell has settled, less the standing current over it.
+proc measure::capacitance {context pin other stored} {
+    variable quick
+    variable light
+    set cell [dict get $context cell]
+    set vdd [dict get $context vdd]
+    set clock [dict get $cell clock]
+    set data [dict get $cell data]
+    set ramp [spice::ramp $quick]
+    set window [expr {$ramp + 3e-9}]
+    if {$pin eq $clock} {
+        # Store the value, set D, then move the clock with D as given.
+        set waves [dict create $clock [list 0 [list [list 0.5e-9 $quick] [list 1.5e-9 $quick] \
+            [list 3e-9 $quick] [list 7e-9 $quick]]] $data [list $stored [expr {$other == $stored ? {} : [list [list 2e-9 $quick]]}]]]
+    } else {
+        # Store the value, set the clock, then move D away from it and back.
+        set clock_edges [list [list 0.5e-9 $quick]]
+        if {!$other} {
+            lappend clock_edges [list 1.5e-9 $quick]
+        }
+        set waves [dict create $clock [list 0 $clock_edges] $data [list $stored [list [list 3e-9 $quick] [list 7e-9 $quick]]]]
+    }
+    set start [expr {$pin eq $clock ? 0 : $stored}]
+    set stop [expr {7e-9 + $window}]
+    set node [spice::node $pin]
+    set control [list [tran $stop]]
+    foreach {tag time} {a 3e-9 b 7e-9} {
+        set from [expr {$time - $ramp / 2 - 10e-12}]
+        set to [expr {$from + $window}]
+        lappend control [format "meas tran q%s integ i(v%s) from=%.6g to=%.6g" $tag $node $from $to]
+        lappend control [format "meas tran i%s find i(v%s) at=%.6g" $tag $node $to]
+    }
+    set title "capacitance of $pin, other input $other, stored $stored"
+    set text [pool::simulate [deck $context $title $waves [all_loads $context $light] $control]]
+    set values [spice::results $text {qa ia qb ib}]
+    set result {}
+    foreach tag {a b} {
+        set charge [expr {[dict get $values q$tag] - [dict get $values i$tag] * $window}]
+        set farads [expr {abs($charge) / $vdd}]
+        set edge [expr {($tag eq "a") != $start ? "rise" : "fall"}]
+        dict set result $edge $farads
+    }
+    return $result
+}
+
+# LEAKAGE
+
+# Static power from every source with the clock, D and the stored value given.
+# A transient brings the cell there, and an operating point from its node
+# voltages gives the power at gmin 1e-12 and 1e-15. A state that the operating
+# point loses, or whose power hangs on gmin, fails.
+proc measure::leakage {context clock_level data_level stored} {
+    variable quick
+    variable light
+    set cell [dict get $context cell]
+    set vdd [dict get $context vdd]
+    set clock [dict get $cell clock]
+    set data [dict get $cell data]
+    set clock_edges [list [list 0.5e-9 $quick]]
+    if {!$clock_level} {
+        lappend clock_edges [list 1.5e-9 $quick]
+    }
+    set data_edges [expr {$data_level == $stored ? {} : [list [list 2.5e-9 $quick]]}]
+    set waves [dict create $clock [list 0 $clock_edges] $data [list $stored $data_edges]]
+    set loads [all_loads $context $light]
+    set title "leakage, $clock=$clock_level $data=$data_level stored $stored"
+    set text [pool::simulate [deck $context $title $waves $loads [list [tran 10e-9] "wrnodev nodes.txt"]]]
+    spice::check $text
+    set nodes [nodesets [file join [pool::folder] nodes.txt]]
+
+    set levels [dict create $clock $clock_level $data $data_level]
+    set watch {}
+    set sources [list [dict get $cell power] [dict get $cell data] [dict get $cell clock] {*}[dict keys [dict get $cell ties]]]
+    foreach pin $sources {
+        set level [expr {$pin eq [dict get $cell power] ? 1 :
+            [dict exists $levels $pin] ? [dict get $levels $pin] : [dict get $cell ties $pin]}]
+        lappend watch [format "(%.6g) * i(v%s)" [expr {$level * $vdd}] [spice::node $pin]]
+    }
+    set prints [list "let watts = -([join $watch { + }])" "print watts"]
+    foreach pin [dict keys [outputs $context]] {
+        lappend prints "let level_[spice::node $pin] = v([spice::node $pin])" "print level_[spice::node $pin]"
+    }
+    set statics [dict create $clock [list $clock_level {}] $data [list $data_level {}]]
+    set control [list op {*}$prints "option gmin=1e-15" op {*}$prints]
+    set deck [deck $context "$title, operating point" $statics $loads $control]
+    set deck [string map [list "\n.control\n" "\n[join $nodes \n]\n.control\n"] $deck]
+    set text [pool::simulate $deck]
+    spice::check $text
+    set figures [figures $text]
+    if {[llength [dict get $figures watts]] != 2} {
+        error "$title: ngspice gave [llength [dict get $figures watts]] operating points, not 2"
+    }
+    foreach pin [dict keys [outputs $context]] {
+        set want [expr {[shows $context $pin $stored] * $vdd}]
+        foreach level [dict get $figures level_[spice::node $pin]] {
+            if {abs($level - $want) > 0.1 * $vdd} {
+                error "$title: the operating point has $pin at $level V, not $want V"
+            }
+        }
+    }
+    lassign [dict get $figures watts] coarse fine
+    if {$fine <= 0 || abs($coarse - $fine) > 1e-12 + 0.5 * $fine} {
+        error "$title: power is $coarse W at gmin 1e-12 and $fine W at 1e-15"
+    }
+    return $fine
+}
+
+# Every value printed under each name, in order.
+proc measure::figures {text} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp "^\\s*(\[A-Za-z_\]\\w*)\\s*=\\s*($spice::number)\\s*\$" $line - name value]} {
+            dict lappend found [string tolower $name] $value
+        }
+    }
+    return $found
+}
+
+# .nodeset lines from the .ic lines that ngspice's wrnodev writes.
+proc measure::nodesets {path} {
+    if {![file exists $path]} {
+        error "ngspice wrote no node voltages to $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*\*} $line] || [string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp "^\\.ic\\s+v\\((\[^)\]+)\\)\\s*=\\s*($spice::number)\\s*\$" $line - node volts]} {
+            error "$path: cannot read $line"
+        }
+        lappend lines ".nodeset v($node)=$volts"
+    }
+    if {![llength $lines]} {
+        error "$path holds no node voltage"
+    }
+    return $lines
+}
+
+# SETUP, HOLD AND PULSE WIDTH
+
+# One capture of the flop. It first stores stored with the clock left at
+# clock_level, then D moves to before, and then takes the data edge {time
+# slew}, if one is given, and the clock its edges. The outcome is, for each
+# output, {works delay glitch}: whether it ends at the level of expected, its
+# last 50% crossing after from (for one that switches), and its largest move
+# toward the other rail (for one that stands).
+proc measure::race {context title stored before data_edge clock_edges clock_level expected from} {
+    variable quick
+    variable light
+    set cell [dict get $context cell]
+    set vdd [dict get $context vdd]
+    set clock [dict get $cell clock]
+    set data [dict get $cell data]
+    set clock_wave [list [list 0.5e-9 $quick]]
+    if {!$clock_level} {
+        lappend clock_wave [list 1.5e-9 $quick]
+    }
+    set data_wave {}
+    if {$before != $stored} {
+        lappend data_wave [list 2e-9 $quick]
+    }
+    set starts {}
+    set ends {}
+    foreach edge [list {*}$clock_edges {*}[expr {[llength $data_edge] ? [list $data_edge] : {}}]] {
+        lassign $edge time slew
+        lappend starts [expr {$time - [spice::ramp $slew] / 2}]
+        lappend ends [expr {$time + [spice::ramp $slew] / 2}]
+    }
+    lappend clock_wave {*}$clock_edges
+    if {[llength $data_edge]} {
+        lappend data_wave $data_edge
+    }
+    set begin [tcl::mathfunc::min {*}$starts]
+    if {$begin < 3.5e-9 - 1e-15} {
+        error "$title: the race starts at $begin s, before the preset has settled"
+    }
+    set stop [expr {[tcl::mathfunc::max {*}$ends] + [settle $context $light] + 0.5e-9}]
+    set waves [dict create $clock [list 0 $clock_wave] $data [list $stored $data_wave]]
+    set control [list [tran $stop]]
+    set names {}
+    set optional {}
+    foreach pin [dict keys [outputs $context]] {
+        set node [spice::node $pin]
+        set high [shows $context $pin $expected]
+        lappend control [format "meas tran %s_end find v(%s) at=%.9g" $node $node [expr {$stop - 1e-12}]]
+        lappend names ${node}_end
+        if {[shows $context $pin $stored] != $high} {
+            lappend control [format "meas tran %s_cross when v(%s)=%.6g %s=last td=%.6g" \
+                $node $node [expr {$vdd / 2}] [expr {$high ? "rise" : "fall"}] $begin]
+            lappend names ${node}_cross
+            lappend optional ${node}_cross
+        } else {
+            lappend control [format "meas tran %s_far %s v(%s) from=%.6g to=%.6g" \
+                $node [expr {$high ? "min" : "max"}] $node $begin [expr {$stop - 1e-12}]]
+            lappend names ${node}_far
+        }
+    }
+    set text [pool::simulate [deck $context $title $waves [all_loads $context $light] $control]]
+    set values [spice::results $text $names $optional]
+    set outcome {}
+    foreach pin [dict keys [outputs $context]] {
+        set node [spice::node $pin]
+        set want [expr {[shows $context $pin $expected] * $vdd}]
+        set works [expr {abs([dict get $values ${node}_end] - $want) <= 0.1 * $vdd}]
+        set delay {}
+        set glitch 0.0
+        if {[dict exists $values ${node}_cross]} {
+            set cross [dict get $values ${node}_cross]
+            if {$cross eq ""} {
+                set works 0
+            } else {
+                set delay [expr {$cross - $from}]
+            }
+        } else {
+            set glitch [expr {abs([dict get $values ${node}_far] - $want) / $vdd}]
+        }
+        dict set outcome $pin [list $works $delay $glitch]
+    }
+    return $outcome
+}
+
+# Whether an outcome passes: every output works, no switching output is later
+# than its reference by more than pushout, and no standing output moves by
+# more than glitch of the swing.
+proc measure::passes {outcome reference} {
+    variable pushout
+    variable glitch
+    dict for {pin figures} $outcome {
+        lassign $figures works delay moved
+        if {!$works || $moved > $glitch} {
+            return 0
+        }
+        if {$delay ne ""} {
+            if {![dict exists $reference $pin] || [lindex [dict get $reference $pin] 1] eq ""} {
+                error "output $pin switched where the reference has no delay"
+            }
+            if {$delay > (1 + $pushout) * [lindex [dict get $reference $pin] 1]} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
+# The reference of a trial: its outcome far from the limit, where it must work.
+proc measure::reference {outcome what} {
+    dict for {pin figures} $outcome {
+        lassign $figures works delay moved
+        if {!$works} {
+            error "$what: $pin fails even far from the limit"
+        }
+    }
+    return $outcome
+}
+
+# The least passing value of a trial's parameter between low, which must
+# fail, and high, which must pass, after steps halvings.
+proc measure::bisect {trial low high steps what} {
+    if {![{*}$trial $high]} {
+        error "$what: fails even at [format %.4g $high] s"
+    }
+    if {[{*}$trial $low]} {
+        error "$what: passes even at [format %.4g $low] s, so the search range is too narrow"
+    }
+    for {set step 0} {$step < $steps} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[{*}$trial $middle]} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return $high
+}
+
+# The setup or hold trial at one gap, for the switching or the standing race.
+# Setup's gap runs from the data edge to the clock edge, hold's from the
+# clock edge to the data edge. With no reference it returns the outcome.
+proc measure::capture {context kind edge race data_slew clock_slew reference gap} {
+    set data_ramp [spice::ramp $data_slew]
+    set clock_ramp [spice::ramp $clock_slew]
+    set before [expr {!$edge}]
+    if {$kind eq "setup"} {
+        set expected $edge
+        set data_time [expr {3.5e-9 + max($data_ramp / 2, $clock_ramp / 2 - $gap)}]
+        set clock_time [expr {$data_time + $gap}]
+    } else {
+        set expected $before
+        set clock_time [expr {3.5e-9 + max($clock_ramp / 2, $data_ramp / 2 - $gap)}]
+        set data_time [expr {$clock_time + $gap}]
+    }
+    set stored [expr {$race eq "switching" ? !$expected : $expected}]
+    set title "$kind [expr {$edge ? "rise" : "fall"}] $race, gap $gap"
+    set outcome [race $context $title $stored $before [list $data_time $data_slew] \
+        [list [list $clock_time $clock_slew]] 0 $expected $clock_time]
+    if {$reference eq ""} {
+        return $outcome
+    }
+    return [passes $outcome $reference]
+}
+
+# The greatest limit of several trials, each passing above its own limit and
+# failing below it. The first is searched in full, and each other only where
+# it fails at the limit found so far. trials holds a name and a trial each.
+proc measure::greatest {trials low high steps what} {
+    set limit ""
+    foreach {name trial} $trials {
+        if {$limit eq ""} {
+            set limit [bisect $trial $low $high $steps "$what, $name"]
+        } elseif {![{*}$trial $limit]} {
+            set limit [bisect $trial $limit $high $steps "$what, $name"]
+        }
+    }
+    if {$limit eq ""} {
+        error "$what: no trial to search"
+    }
+    return $limit
+}
+
+# Setup or hold time of D rising (edge 1) or falling (edge 0) at the clock's
+# rising edge: the greater of the switching and the standing race's limit,
+# each the least gap at which the flop stores with no more than pushout of
+# delay and no more than glitch of disturbance.
+proc measure::constraint {context kind edge data_slew clock_slew} {
+    variable steps
+    if {$kind ni {setup hold}} {
+        error "constraint kind $kind is not setup or hold"
+    }
+    set span [expr {([spice::ramp $data_slew] + [spice::ramp $clock_slew]) / 2}]
+    set low [expr {-$span - 0.4e-9}]
+    set high [expr {$span + 1.0e-9}]
+    set far [expr {$span + 3e-9}]
+    set what "$kind of D [expr {$edge ? "rising" : "falling"}] at slews $data_slew and $clock_slew"
+    set trials {}
+    foreach race {switching standing} {
+        set reference [reference [capture $context $kind $edge $race $data_slew $clock_slew "" $far] $what]
+        lappend trials "$race race" [list measure::capture $context $kind $edge $race $data_slew $clock_slew $reference]
+    }
+    return [greatest $trials $low $high $steps $what]
+}
+
+# A high pulse stores 1 over a stored 0, with D high before it. A low pulse
+# follows an edge that stored 0 while D was low; D rises while the clock is
+# high, and the edge that ends the pulse stores 1.
+proc measure::pulse_trial {context level slew reference width} {
+    set start [expr {3.5e-9 + [spice::ramp $slew] / 2}]
+    set end [expr {$start + $width}]
+    set edges [list [list $start $slew] [list $end $slew]]
+    set title "[expr {$level ? "high" : "low"}] pulse of $width"
+    set outcome [race $context $title 0 1 {} $edges [expr {!$level}] 1 [expr {$level ? $start : $end}]]
+    if {$reference eq ""} {
+        return $outcome
+    }
+    return [passes $outcome $reference]
+}
+
+# The least width of a high (level 1) or low (level 0) clock pulse, 50% to
+# 50%, after which the flop stores with no more than pushout of delay.
+proc measure::pulse {context level slew} {
+    variable steps
+    set ramp [spice::ramp $slew]
+    set what "[expr {$level ? "high" : "low"}] pulse at slew $slew"
+    set reference [reference [pulse_trial $context $level $slew "" [expr {$ramp + 4e-9}]] $what]
+    set trial [list measure::pulse_trial $context $level $slew $reference]
+    return [bisect $trial 1e-12 [expr {$ramp + 2e-9}] $steps $what]
+}

@@ -1,0 +1,41 @@
+# scdoze
+
+scdoze is a small standard-cell library for the IHP SG13G2 process. It lets the column slice of a single-slope ADC read-out hold its 10-bit code while the slice's logic supply is switched off. The plan has change-sensing flip-flops (plain, with reset, and with a balloon retention latch on an always-on supply), header switches, isolation clamps and always-on buffers and fillers. The first cell is scdoze_dcsff_1, a rising-edge D flip-flop. Every cell is drawn by our own Tcl, characterised by our own ngspice runs and judged by `signoff`.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| `signoff` | sign-off of the library: DRC, LVS, extraction, Liberty and Verilog against ngspice, the specification's rows |
+| Magic | layout from the cell sources, LEF |
+| netgen | LVS, through `signoff` |
+| ngspice | characterisation and benches |
+| KLayout | the kit's DRC deck, through `signoff` |
+| Tcl 8.6 with tcllib and tcltest | our layout procedures, characteriser, benches and unit tests |
+| IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to /opt/pdk) |
+
+Tcl and tcllib come from Debian's `tcl` and `tcllib` packages. Debian has no package named tcltest, so the nearest served one is used: tcltest ships in `libtcl8.6`, which `tcl` pulls in. `.ci/run` installs these with apt-get where they are missing. The other tools must already be on PATH, and `.ci/run` stops with the name of any that is not.
+
+ngspice runs on the IHP models need `PDK=ihp-sg13g2`. The Makefile sets it, because on some machines `PDK` defaults to another kit.
+
+## Building and testing
+
+    make          # layout, extraction and Liberty of every cell
+    make test     # the above, our unit tests, then signoff run signoff/scdoze.toml
+
+`make` stops at the first failure. `JOBS` sets the number of ngspice workers of the characteriser (default: the number of cores).
+
+`make test` prints signoff/pending before the sign-off run. That file lists, one row each, what is not met or not built yet. signoff ends with a verdict line, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+`make views` copies the built LEF and Liberty into lef/ and lib/, which are committed. The sign-off run compares the committed views with the ones just built.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| cells/CELL/ | schematic (CDL), layout source and Verilog model of each cell |
+| char/ | the characteriser and its tests |
+| lib/ | Liberty at the typical and slow corners, written by the characteriser |
+| lef/ | LEF abstracts, written by Magic |
+| benches/ | ngspice benches of the specification's rows |
+| signoff/ | the sign-off configuration, the locked specification and the pending list |
