@@ -122,7 +122,14 @@ proc measure::delays {context slew load} {
     }
     set waves [dict create [dict get $cell clock] $clock [dict get $cell data] $data]
     set text [pool::simulate [deck $context "delay at slew $slew load $load" $waves [all_loads $context $load] $control]]
-    set values [spice::results $text $names]
+    return [edge_figures $context [spice::results $text $names] $first $second]
+}
+
+# {pin {rise {delay transition} fall {...}}} from a delay run's measures. Each
+# output must stand within 10% of its rail before each measured edge and at
+# the end.
+proc measure::edge_figures {context values first second} {
+    set vdd [dict get $context vdd]
     set result {}
     foreach {pin state} [outputs $context] {
         set node [spice::node $pin]
@@ -137,6 +144,9 @@ proc measure::delays {context slew load} {
             set edge [expr {[shows $context $pin [expr {$tag eq "a"}]] ? "rise" : "fall"}]
             set delay [expr {[dict get $values ${node}_${tag}50] - $time}]
             set transition [expr {abs([dict get $values ${node}_${tag}80] - [dict get $values ${node}_${tag}20])}]
+            if {$delay <= 0 || $transition <= 0} {
+                error "$pin $edge: delay $delay s and transition $transition s, where both must be above 0"
+            }
             dict set result $pin $edge [list $delay $transition]
         }
     }
@@ -181,13 +191,21 @@ proc measure::capacitance {context pin other stored} {
     }
     set title "capacitance of $pin, other input $other, stored $stored"
     set text [pool::simulate [deck $context $title $waves [all_loads $context $light] $control]]
-    set values [spice::results $text {qa ia qb ib}]
+    return [charges [spice::results $text {qa ia qb ib}] $start $window $vdd]
+}
+
+# {rise farads fall farads} from the charge that the pin's source gave over
+# each window, less its standing current, over the swing. The first edge
+# leaves start.
+proc measure::charges {values start window swing} {
     set result {}
     foreach tag {a b} {
         set charge [expr {[dict get $values q$tag] - [dict get $values i$tag] * $window}]
-        set farads [expr {abs($charge) / $vdd}]
-        set edge [expr {($tag eq "a") != $start ? "rise" : "fall"}]
-        dict set result $edge $farads
+        set farads [expr {abs($charge) / $swing}]
+        if {$farads <= 0} {
+            error "the pin took no charge over its [expr {($tag eq "a") != $start ? "rise" : "fall"}]"
+        }
+        dict set result [expr {($tag eq "a") != $start ? "rise" : "fall"}] $farads
     }
     return $result
 }
@@ -235,13 +253,23 @@ proc measure::leakage {context clock_level data_level stored} {
     set deck [string map [list "\n.control\n" "\n[join $nodes \n]\n.control\n"] $deck]
     set text [pool::simulate $deck]
     spice::check $text
-    set figures [figures $text]
-    if {[llength [dict get $figures watts]] != 2} {
-        error "$title: ngspice gave [llength [dict get $figures watts]] operating points, not 2"
+    return [static_power $context $title [figures $text] $stored]
+}
+
+# The power at gmin 1e-15 from the two operating points' figures, with every
+# output at the level of the stored value.
+proc measure::static_power {context title figures stored} {
+    set vdd [dict get $context vdd]
+    if {![dict exists $figures watts] || [llength [dict get $figures watts]] != 2} {
+        error "$title: ngspice did not give the power of two operating points"
     }
     foreach pin [dict keys [outputs $context]] {
         set want [expr {[shows $context $pin $stored] * $vdd}]
-        foreach level [dict get $figures level_[spice::node $pin]] {
+        set name level_[spice::node $pin]
+        if {![dict exists $figures $name] || [llength [dict get $figures $name]] != 2} {
+            error "$title: ngspice did not give the level of $pin at two operating points"
+        }
+        foreach level [dict get $figures $name] {
             if {abs($level - $want) > 0.1 * $vdd} {
                 error "$title: the operating point has $pin at $level V, not $want V"
             }
@@ -349,8 +377,16 @@ proc measure::race {context title stored before data_edge clock_edges clock_leve
         }
     }
     set text [pool::simulate [deck $context $title $waves [all_loads $context $light] $control]]
-    set values [spice::results $text $names $optional]
-    set outcome {}
+    return [outcome $context [spice::results $text $names $optional] $expected $from]
+}
+
+# {pin {works delay glitch}} from a race's measures: whether the output ends
+# within 10% of the rail of expected, its delay after from where it switched
+# (none where its crossing failed, which fails the output), and its largest
+# move as a share of the swing where it stood.
+proc measure::outcome {context values expected from} {
+    set vdd [dict get $context vdd]
+    set result {}
     foreach pin [dict keys [outputs $context]] {
         set node [spice::node $pin]
         set want [expr {[shows $context $pin $expected] * $vdd}]
@@ -364,12 +400,14 @@ proc measure::race {context title stored before data_edge clock_edges clock_leve
             } else {
                 set delay [expr {$cross - $from}]
             }
-        } else {
+        } elseif {[dict exists $values ${node}_far]} {
             set glitch [expr {abs([dict get $values ${node}_far] - $want) / $vdd}]
+        } else {
+            error "$pin has neither a crossing nor a far level"
         }
-        dict set outcome $pin [list $works $delay $glitch]
+        dict set result $pin [list $works $delay $glitch]
     }
-    return $outcome
+    return $result
 }
 
 # Whether an outcome passes: every output works, no switching output is later

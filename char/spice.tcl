@@ -107,7 +107,7 @@ proc spice::errors {text} {
         if {[regexp {^\s*Error: measure} $line] || [regexp {meas\S*\s+\S+\s+\S+.*failed!} $line]} {
             continue
         }
-        if {[regexp -nocase {^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|unable to open|could not find|singular matrix|^\s*undefined|too (few|many) parameters} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\y|simulation\(s\) aborted|timestep too small|no such command|unable to open|could not find|singular matrix|^\s*undefined|too (few|many) parameters} $line]} {
             lappend found [string trim $line]
         }
     }

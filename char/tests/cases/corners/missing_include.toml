@@ -1,0 +1,5 @@
+include = "char/tests/cases/corners/absent.toml"
+
+[[corner]]
+name = "tt"
+lib = ["lib/x_tt_1p20V_25C.lib"]

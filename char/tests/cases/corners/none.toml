@@ -1,0 +1,4 @@
+name = "x"
+
+[library]
+cells = ["x"]

@@ -1,0 +1,4 @@
+.subckt flop Q CLK D VDD VSS
+X0 q1 CLK VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+%%%% 0x3f 0x00
+.ends

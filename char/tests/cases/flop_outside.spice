@@ -1,0 +1,4 @@
+X9 a b c d sg13_lv_nmos w=0.42u l=0.13u
+.subckt flop Q CLK D VDD VSS
+X0 q1 CLK VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+.ends

@@ -1,0 +1,3 @@
+.subckt flop Q CLK D VDD VSS
+X0 q1 CLK
+.ends

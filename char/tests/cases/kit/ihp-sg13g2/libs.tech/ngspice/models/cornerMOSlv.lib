@@ -1,0 +1,1 @@
+* stand-in for the kit's model library in deck tests

@@ -1,0 +1,3 @@
+MACRO flop
+  CLASS CORE ;
+END flop

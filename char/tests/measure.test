@@ -1,0 +1,262 @@
+source [file join [file dirname [info script]] setup.tcl]
+
+set context [flop_context]
+set pair [flop_context {Q IQ QN IQN}]
+
+# OUTCOME OF A RACE
+
+test outcome-1 {a switching output that ends at its rail works, with its delay} {
+    measure::outcome $context {q_end 1.19 q_cross 5.2e-9} 1 5e-9
+} [list Q [list 1 [expr {5.2e-9 - 5e-9}] 0.0]]
+
+test outcome-2 {an output just past 10% of the swing from its rail does not work} {
+    lindex [dict get [measure::outcome $context {q_end 1.0799 q_cross 5.2e-9} 1 5e-9] Q] 0
+} 0
+
+test outcome-3 {an output just inside 10% of the swing works} {
+    lindex [dict get [measure::outcome $context {q_end 1.0801 q_cross 5.2e-9} 1 5e-9] Q] 0
+} 1
+
+test outcome-4 {a switching output whose crossing failed does not work} {
+    measure::outcome $context {q_end 1.2 q_cross {}} 1 5e-9
+} {Q {0 {} 0.0}}
+
+test outcome-5 {a standing output gives its largest move as a share of the swing} {
+    format %.3f [lindex [dict get [measure::outcome $context {q_end 0.0 q_far 0.3} 0 5e-9] Q] 2]
+} 0.250
+
+test outcome-6 {an inverted output is judged against the other rail} {
+    dict get [measure::outcome $pair {q_end 1.2 q_cross 5.1e-9 qn_end 0.0 qn_cross 5.3e-9} 1 5e-9] QN
+} [list 1 [expr {5.3e-9 - 5e-9}] 0.0]
+
+test outcome-7 {an output with no measure at all fails} {
+    fails {measure::outcome $context {q_end 1.2} 1 5e-9} "Q has neither a crossing nor a far level"
+} ok
+
+# PASSING
+
+set reference {Q {1 100e-12 0}}
+
+test passes-1 {a delay just under 10% of push-out passes} {
+    measure::passes [list Q [list 1 [expr {1.1 * 100e-12 * 0.999999}] 0]] $reference
+} 1
+
+test passes-2 {a delay just past 10% of push-out fails} {
+    measure::passes [list Q [list 1 [expr {1.1 * 100e-12 * 1.000001}] 0]] $reference
+} 0
+
+test passes-3 {a standing output just under 10% of disturbance passes} {
+    measure::passes {Q {1 {} 0.0999}} {Q {1 {} 0}}
+} 1
+
+test passes-4 {a standing output just past 10% of disturbance fails} {
+    measure::passes {Q {1 {} 0.1001}} {Q {1 {} 0}}
+} 0
+
+test passes-5 {an output that does not work fails however fast} {
+    measure::passes {Q {0 50e-12 0}} $reference
+} 0
+
+test passes-6 {one failing output of two fails the outcome, in either order} {
+    list [measure::passes {Q {1 100e-12 0} QN {0 100e-12 0}} {Q {1 100e-12 0} QN {1 100e-12 0}}] \
+        [measure::passes {Q {0 100e-12 0} QN {1 100e-12 0}} {Q {1 100e-12 0} QN {1 100e-12 0}}]
+} {0 0}
+
+test passes-7 {a switching output with no reference delay fails} {
+    fails {measure::passes {Q {1 100e-12 0}} {Q {1 {} 0}}} "output Q switched where the reference has no delay"
+} ok
+
+test reference-1 {a reference that does not work fails} {
+    fails {measure::reference {Q {0 {} 0}} "setup"} "setup: Q fails even far from the limit"
+} ok
+
+# BISECTION
+
+proc above {limit value} {
+    expr {$value >= $limit}
+}
+
+test bisect-1 {the least passing value, within the range over 2 to the steps} {
+    set found [measure::bisect {above 0.3e-9} -1e-9 1e-9 10 test]
+    list [expr {$found >= 0.3e-9}] [expr {$found - 0.3e-9 <= 2e-9 / 1024}]
+} {1 1}
+
+test bisect-2 {a high end that fails fails} {
+    fails {measure::bisect {above 2e-9} -1e-9 1e-9 10 test} "test: fails even at 1e-09 s"
+} ok
+
+test bisect-3 {a low end that passes fails} {
+    fails {measure::bisect {above -2e-9} -1e-9 1e-9 10 test} "test: passes even at -1e-09 s, so the search range is too narrow"
+} ok
+
+test bisect-4 {the number of trials is fixed by the steps} {
+    set ::count 0
+    proc counted {value} {
+        incr ::count
+        expr {$value >= 0.1e-9}
+    }
+    measure::bisect counted -1e-9 1e-9 10 test
+    set ::count
+} 12
+
+test greatest-1 {the greater limit of two trials, the second the greater} {
+    set found [measure::greatest {first {above 0.1e-9} second {above 0.5e-9}} -1e-9 1e-9 10 test]
+    expr {$found >= 0.5e-9 && $found - 0.5e-9 <= 2e-9 / 1024}
+} 1
+
+test greatest-2 {the greater limit of two trials, the first the greater} {
+    set found [measure::greatest {first {above 0.5e-9} second {above 0.1e-9}} -1e-9 1e-9 10 test]
+    expr {$found >= 0.5e-9 && $found - 0.5e-9 <= 2e-9 / 1024}
+} 1
+
+test greatest-3 {a second trial that never passes fails} {
+    fails {measure::greatest {first {above 0.1e-9} second {above 5e-9}} -1e-9 1e-9 10 test} "test, second: fails even at 1e-09 s"
+} ok
+
+test greatest-4 {no trial fails} {
+    fails {measure::greatest {} -1e-9 1e-9 10 test} "test: no trial to search"
+} ok
+
+# DELAYS
+
+proc delay_values {args} {
+    set values {q_s0 0.01 q_s1 1.19 q_s2 0.02 q_a50 3.1e-9 q_a20 3.05e-9 q_a80 3.12e-9 q_b50 9.2e-9 q_b80 9.1e-9 q_b20 9.25e-9}
+    return [dict merge $values $args]
+}
+
+test edges-1 {delays run from the clock's 50% time, slews from 20% to 80%} {
+    set figures [measure::edge_figures $context [delay_values] 3e-9 9e-9]
+    lmap {edge both} [dict get $figures Q] {list $edge {*}[lmap value $both {format %.3g $value}]}
+} {{rise 1e-10 7e-11} {fall 2e-10 1.5e-10}}
+
+test edges-2 {an output just past 10% from its rail before an edge fails} {
+    fails {measure::edge_figures $context [delay_values q_s1 1.0799] 3e-9 9e-9} "Q is at 1.0799 V where it should stand at 1.2 V (s1): *"
+} ok
+
+test edges-3 {an output that has not settled at the end fails} {
+    fails {measure::edge_figures $context [delay_values q_s2 0.5] 3e-9 9e-9} "Q is at 0.5 V where it should stand at 0.0 V (s2): *"
+} ok
+
+test edges-4 {a crossing before the clock edge fails} {
+    fails {measure::edge_figures $context [delay_values q_a50 2.9e-9] 3e-9 9e-9} "Q rise: delay * s and transition * s, where both must be above 0"
+} ok
+
+test edges-5 {an inverted output falls on the edge that stores 1} {
+    set values [dict merge [delay_values] {qn_s0 1.2 qn_s1 0 qn_s2 1.2 qn_a50 3.2e-9 qn_a80 3.1e-9 qn_a20 3.3e-9 qn_b50 9.3e-9 qn_b20 9.2e-9 qn_b80 9.4e-9}]
+    dict keys [dict get [measure::edge_figures $pair $values 3e-9 9e-9] QN]
+} {fall rise}
+
+# CHARGE
+
+test charges-1 {charge over swing, less the standing current, on each edge} {
+    set values {qa -4.2e-15 ia 0 qb 3.6e-15 ib 1e-7}
+    lmap value [measure::charges $values 0 3e-9 1.2] {
+        expr {[string is double $value] ? [format %.3g $value] : $value}
+    }
+} {rise 3.5e-15 fall 2.75e-15}
+
+test charges-2 {a pin that starts high falls first} {
+    dict keys [measure::charges {qa 1e-15 ia 0 qb -1e-15 ib 0} 1 3e-9 1.2]
+} {fall rise}
+
+test charges-3 {a pin that took no charge fails} {
+    fails {measure::charges {qa 0 ia 0 qb 1e-15 ib 0} 0 3e-9 1.2} "the pin took no charge over its rise"
+} ok
+
+# STATIC POWER
+
+test static-1 {the power at the finer gmin} {
+    measure::static_power $context state {watts {4.0e-10 3.9e-10} level_q {1.2 1.2}} 1
+} 3.9e-10
+
+test static-2 {an output that lost the stored value fails} {
+    fails {measure::static_power $context state {watts {4e-10 4e-10} level_q {0.2 1.2}} 1} "state: the operating point has Q at 0.2 V, not 1.2 V"
+} ok
+
+test static-3 {power that hangs on gmin fails} {
+    fails {measure::static_power $context state {watts {9e-10 4e-10} level_q {1.2 1.2}} 1} "state: power is 9e-10 W at gmin 1e-12 and 4e-10 W at 1e-15"
+} ok
+
+test static-4 {power that is not above 0 fails} {
+    fails {measure::static_power $context state {watts {0 0} level_q {1.2 1.2}} 1} "state: power is 0 W at gmin 1e-12 and 0 W at 1e-15"
+} ok
+
+test static-5 {one operating point only fails} {
+    fails {measure::static_power $context state {watts {4e-10} level_q {1.2 1.2}} 1} "state: ngspice did not give the power of two operating points"
+} ok
+
+test figures-1 {every value printed under a name, in order} {
+    measure::figures "watts = 1e-10\nx = 2\nwatts = 2e-10\n"
+} {watts {1e-10 2e-10} x 2}
+
+test nodesets-1 {node voltages become nodesets} {
+    measure::nodesets $cases/nodes_good.txt
+} {{.nodeset v(vdd)=1.2} {.nodeset v(xdut.qi)=1.2} {.nodeset v(q)=1.5e-07}}
+
+test nodesets-2 {a garbled node line fails} {
+    fails {measure::nodesets $cases/nodes_garbled.txt} "*nodes_garbled.txt: cannot read .ic v(xdut.qi) 1.2"
+} ok
+
+test nodesets-3 {a file with no node fails} {
+    fails {measure::nodesets $cases/nodes_empty.txt} "*nodes_empty.txt holds no node voltage"
+} ok
+
+test nodesets-4 {a missing file fails} {
+    fails {measure::nodesets $cases/absent.txt} "ngspice wrote no node voltages to *absent.txt"
+} ok
+
+# NGSPICE
+
+# These run the schematic of scdoze_dcsff_1 at tt.
+proc dcsff_context {} {
+    set channel [open [file join $::root cells scdoze_dcsff_1 scdoze_dcsff_1.cdl]]
+    set path [makeFile [netlist::from_cdl [read $channel]] scdoze_dcsff_1.spice]
+    close $channel
+    set ports [netlist::ports $path scdoze_dcsff_1]
+    set corner [lindex [corners::load [file join $::root signoff scdoze.toml] $::root] 0]
+    return [measure::context scdoze_dcsff_1 [cells::check scdoze_dcsff_1 $ports] $ports $path $corner]
+}
+
+test ngspice-1 {clock to Q at the first grid point: rise and fall within 20 to 500 ps} -constraints ngspice -setup {
+    set pool::simulator {ngspice -b}
+    set pool::spiceinit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+    set live [dcsff_context]
+} -body {
+    set figures [dict get [pool::run [list d [list measure::delays $live 18.6e-12 1e-15]] 1 [makeDirectory ngspice_runs]] d Q]
+    lmap edge {rise fall} {
+        lassign [dict get $figures $edge] delay transition
+        expr {$delay > 20e-12 && $delay < 500e-12 && $transition > 5e-12 && $transition < 200e-12}
+    }
+} -result {1 1}
+
+test ngspice-2 {leakage of one state lies between 10 pW and 10 nW} -constraints ngspice -setup {
+    set pool::simulator {ngspice -b}
+    set pool::spiceinit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+    set live [dcsff_context]
+} -body {
+    set watts [dict get [pool::run [list l [list measure::leakage $live 0 1 0]] 1 [makeDirectory ngspice_runs]] l]
+    expr {$watts > 10e-12 && $watts < 10e-9}
+} -result 1
+
+test ngspice-3 {garbled ngspice output fails a delay measurement, never giving a figure} -setup {
+    set pool::simulator [list [info nameofexecutable] [file join $cases fake_ngspice.tcl]]
+    set pool::spiceinit ""
+    set fake [flop_context]
+    set saved $env(PDK_ROOT)
+    set env(PDK_ROOT) $cases/kit
+} -body {
+    fails {pool::run [list d [list measure::delays $fake 18.6e-12 1e-15]] 1 [makeDirectory ngspice_runs]} \
+        "1 of 1 tasks failed\nd: ngspice: Error: unknown deck"
+} -cleanup {
+    set env(PDK_ROOT) $saved
+} -result ok
+
+test ngspice-4 {a missing netlist fails the run} -constraints ngspice -setup {
+    set pool::simulator {ngspice -b}
+    set pool::spiceinit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+    set live [dict replace [dcsff_context] netlist [file join $cases absent.spice]]
+} -body {
+    fails {pool::run [list d [list measure::delays $live 18.6e-12 1e-15]] 1 [makeDirectory ngspice_runs]} "1 of 1 tasks failed\nd: *"
+} -result ok
+
+cleanupTests
