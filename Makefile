@@ -31,6 +31,7 @@ views:
 # TESTS
 
 unit:
+	tclsh benches/tests/toggle.test
 
 test: all unit
 	signoff run $(CONFIG)

@@ -12,8 +12,8 @@ namespace eval toggle {
     }
 }
 
-proc toggle::fail {message} {
-    return -code error -errorcode TOGGLE $message
+proc toggle::fail {message {code TOGGLE}} {
+    return -code error -errorcode $code $message
 }
 
 # NETLIST
@@ -63,7 +63,7 @@ proc toggle::read_netlist {path} {
             if {$cell eq ""} {
                 fail "$path:$number: .subckt with no name"
             }
-            if {[dict exists $cells $cell]} {
+            if {[find_cell $cells $cell] ne ""} {
                 fail "$path:$number: $cell defined twice"
             }
             set ports {}
@@ -95,9 +95,9 @@ proc toggle::read_netlist {path} {
         if {$nodes eq "?"} {
             fail "$path:$number: cannot read line in $cell: $line"
         }
-        if {[string tolower [string index $key 0]] eq "x"} {
+        if {[string index $key 0] eq "x"} {
             dict with cells $cell {
-                lappend instances [lindex [element_master $words] 0]
+                lappend instances $key [lindex [element_master $words] 0]
             }
         }
         dict with cells $cell {
@@ -167,11 +167,23 @@ proc toggle::element_master {words} {
     return [list [lindex $words $last] $last]
 }
 
+# ngspice folds case, so cell names match in any case
+proc toggle::find_cell {cells name} {
+    foreach cell [dict keys $cells] {
+        if {[string equal -nocase $cell $name]} {
+            return $cell
+        }
+    }
+    return ""
+}
+
 # Cells that no other cell of the netlist instantiates.
 proc toggle::top_cells {cells} {
     set used {}
     dict for {name body} $cells {
-        lappend used {*}[string tolower [dict get $body instances]]
+        foreach {instance master} [dict get $body instances] {
+            lappend used [string tolower $master]
+        }
     }
     set top {}
     dict for {name body} $cells {
@@ -182,9 +194,13 @@ proc toggle::top_cells {cells} {
     return $top
 }
 
-# Nets of a cell that are not ports. Pieces of a port's net from an RC
-# extraction (PORT__n) are the port. Global ground 0 is left out.
-proc toggle::internal_nets {cells cell} {
+# Nets of a cell that are not ports, with those inside its subcells as
+# ngspice names them (x1.n). Pieces of a port's net from an RC extraction
+# (PORT__n) are the port. Global ground 0 is left out.
+proc toggle::internal_nets {cells cell {depth 0}} {
+    if {$depth > 20} {
+        fail "$cell: subcells nest more than 20 deep"
+    }
     set ports [string tolower [dict get $cells $cell ports]]
     set internal {}
     foreach net [dict get $cells $cell nets] {
@@ -195,6 +211,14 @@ proc toggle::internal_nets {cells cell} {
             continue
         }
         lappend internal $net
+    }
+    foreach {instance master} [dict get $cells $cell instances] {
+        set master [find_cell $cells $master]
+        if {$master ne ""} {
+            foreach net [internal_nets $cells $master [expr {$depth + 1}]] {
+                lappend internal $instance.$net
+            }
+        }
     }
     return $internal
 }
@@ -444,7 +468,7 @@ proc toggle::run_level {root models netlist cells cell level vdd period} {
 
     set q [value_at $times [lindex $columns 1] $start]
     if {abs($q - $level * $vdd) > 0.1 * $vdd} {
-        fail "$cell: Q is $q V at the start of the counted cycles with D at $level, so the settle cycles did not set Q"
+        fail "$cell: Q is [format %.3f $q] V at the start of the counted cycles with D at $level, so the settle cycles did not set Q"
     }
 
     set threshold [expr {$vdd / 2.0}]
@@ -477,31 +501,31 @@ proc toggle::options {arguments} {
     if {![llength $arguments]} {
         foreach {key variable} {netlist SIGNOFF_NETLIST header SIGNOFF_HEADER dir SIGNOFF_DIR vdd SIGNOFF_VDD} {
             if {![info exists env($variable)] || $env($variable) eq ""} {
-                fail "$variable is not set\n[usage]"
+                fail "$variable is not set, and no options were given" USAGE
             }
             dict set options $key $env($variable)
         }
         return $options
     }
     if {[llength $arguments] % 2} {
-        fail "odd argument list\n[usage]"
+        fail "odd argument list" USAGE
     }
     foreach {key value} $arguments {
         if {$key ni {-netlist -header -corner -temp -vdd -dir -cell -period}} {
-            fail "unknown option $key\n[usage]"
+            fail "unknown option $key" USAGE
         }
         dict set options [string range $key 1 end] $value
     }
     foreach key {netlist vdd dir} {
         if {![dict exists $options $key]} {
-            fail "-$key is missing\n[usage]"
+            fail "-$key is missing" USAGE
         }
     }
     if {[dict exists $options header] == [dict exists $options corner]} {
-        fail "give exactly one of -header and -corner\n[usage]"
+        fail "give exactly one of -header and -corner" USAGE
     }
     if {[dict exists $options corner] && ![dict exists $options temp]} {
-        fail "-corner needs -temp\n[usage]"
+        fail "-corner needs -temp" USAGE
     }
     return $options
 }
@@ -541,8 +565,8 @@ proc toggle::main {arguments} {
     set cells [read_netlist $netlist]
     if {$cell eq ""} {
         set chosen [top_cells $cells]
-    } elseif {[dict exists $cells $cell]} {
-        set chosen [list $cell]
+    } elseif {[find_cell $cells $cell] ne ""} {
+        set chosen [list [find_cell $cells $cell]]
     } else {
         fail "$netlist has no cell $cell"
     }
@@ -567,7 +591,11 @@ proc toggle::main {arguments} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {toggle::main $argv} message options]} {
-        if {[dict get $options -errorcode] eq "TOGGLE"} {
+        set code [dict get $options -errorcode]
+        if {$code eq "USAGE"} {
+            puts stderr [toggle::usage]
+            puts stderr "toggle: $message"
+        } elseif {$code eq "TOGGLE"} {
             puts stderr "toggle: $message"
         } else {
             puts stderr "toggle: [dict get $options -errorinfo]"

@@ -1,0 +1,1 @@
+* Toggle bench case: a comment and nothing else

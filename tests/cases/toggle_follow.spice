@@ -1,0 +1,6 @@
+* Toggle bench case: n1 follows CLK, 200 crossings in each run
+.subckt scdoze_follow_1 Q CLK D VDD VSS
+R1 CLK n1 1k
+C1 n1 VSS 1f
+R2 D Q 1k
+.ends

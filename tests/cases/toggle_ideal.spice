@@ -1,0 +1,2 @@
+* Toggle bench cases: ideal elements only, no device models
+.temp 25
