@@ -142,6 +142,7 @@ proc probe::hold {options drop direction} {
     set measures [list \
         "q_before find v(q) at=[expr {$edge - 1e-9}]" \
         "sense_peak max v(xdut.$sense) from=$change to=[expr {$change + 10e-9}]" \
+        "sense_after max v(xdut.$sense) from=[expr {$change + 1e-9}] to=$fall" \
         "sense_late max v(xdut.$sense) from=[expr {$change + 1e-6}] to=$fall" \
         "node_low min v(xdut.$node) from=$change to=$fall" \
         "node_high max v(xdut.$node) from=$change to=$fall" \
@@ -275,13 +276,13 @@ proc probe::main {arguments} {
         delay $options $drop
         return
     }
-    puts [format "%-9s %-5s %9s %9s %9s %9s %9s %9s %9s %9s %9s  %s" direction sense \
-        "Q before" "peak" "late max" "latch low" "latch high" "Q low" "Q high" "pc at end" "Q after" "Q flips after"]
+    puts [format "%-9s %-5s %9s %9s %9s %9s %9s %9s %9s %9s %9s %9s  %s" direction sense \
+        "Q before" "peak" "after 1ns" "after 1us" "latch low" "latch high" "Q low" "Q high" "pc at end" "Q after" "Q flips after"]
     foreach direction {set reset} {
         set values [hold $options $drop $direction]
-        puts [format "%-9s %-5s %9.4f %9.4f %9.4f %9.4f %9.4f %9.4f %9.4f %9.4f %9.4f  %s" $direction \
+        puts [format "%-9s %-5s %9.4f %9.4f %9.4f %9.4f %9.4f %9.4f %9.4f %9.4f %9.4f %9.4f  %s" $direction \
             [dict get $values sense] [dict get $values q_before] [dict get $values sense_peak] \
-            [dict get $values sense_late] [dict get $values node_low] [dict get $values node_high] \
+            [dict get $values sense_after] [dict get $values sense_late] [dict get $values node_low] [dict get $values node_high] \
             [dict get $values q_low] [dict get $values q_high] \
             [dict get $values pc_end] [dict get $values q_after] \
             [flip_time [dict get $values flip_when] [expr {$::probe::edge_time + 1e-9}]]]
