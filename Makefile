@@ -31,7 +31,7 @@ views:
 # TESTS
 
 unit:
-	tclsh benches/tests/toggle.test
+	tclsh benches/tests/all.tcl
 
 test: all unit
 	signoff run $(CONFIG)

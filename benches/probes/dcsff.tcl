@@ -262,6 +262,21 @@ proc probe::main {arguments} {
             fail $usage
         }
     }
+    foreach key {temp vdd hold} {
+        if {![string is double -strict [dict get $options $key]]} {
+            fail "-$key [dict get $options $key] is not a number"
+        }
+    }
+    if {[dict get $options corner] ni {tt ss ff sf fs}} {
+        fail "unknown corner [dict get $options corner]"
+    }
+    set least [expr {$mode eq "hold" ? 2e-6 : 20e-9}]
+    if {[dict get $options hold] < $least} {
+        fail "-hold must be at least $least s for $mode"
+    }
+    if {![info exists ::env(PDK_ROOT)]} {
+        fail "PDK_ROOT is not set"
+    }
     set drop [split [dict get $options drop] ,]
     dict set options root [file normalize [dict get $options dir]]
     dict unset options dir
