@@ -303,13 +303,13 @@ proc toggle::write_deck {dir models netlist cells cell level vdd period} {
     lappend deck "Xdut [join $pins] $cell"
     lappend deck {*}$extra
     lappend deck "Vvdd vdd 0 $vdd"
-    lappend deck [format "Vclk clk 0 PULSE(0 %g %g %g %g %g %g)" $vdd \
+    lappend deck [format "Vclk clk 0 PULSE(0 %.12g %.12g %.12g %.12g %.12g %.12g)" $vdd \
         [expr {$period / 2.0}] $slew $slew [expr {$period / 2.0 - $slew}] $period]
-    lappend deck [format "Vd d 0 PWL(0 %g %g %g %g %g)" $low $change $low \
+    lappend deck [format "Vd d 0 PWL(0 %.12g %.12g %.12g %.12g %.12g)" $low $change $low \
         [expr {$change + $slew}] $high]
     lappend deck "" ".control" "set num_threads=1" "set rndseed=1" \
         "set wr_singlescale" "set wr_vecnames"
-    lappend deck [format "tran %g %g 0 %g" [expr {$period / 1000.0}] \
+    lappend deck [format "tran %.12g %.12g 0 %.12g" [expr {$period / 1000.0}] \
         [dict get $plan stop] [expr {$period / 200.0}]]
     lappend deck "wrdata nodes.txt [join $probes]" "echo toggle deck finished" ".endc" ".end"
 

@@ -187,6 +187,18 @@ test schematic_nets {the internal nets of scdoze_dcsff_1 come from its netlist} 
     list [toggle::top_cells $cells] [lsort [toggle::internal_nets $cells scdoze_dcsff_1]]
 } -result {scdoze_dcsff_1 {a1 a2 db dcs1 dcs2 k1 k2 pc qb qi sr}}
 
+test deck_long_period {a data edge 225 us into the run keeps its slew} -body {
+    set dir [file join $runs deck_long_period]
+    file mkdir $dir
+    set netlist [file join $cases toggle_follow.spice]
+    set cells [toggle::read_netlist $netlist]
+    toggle::write_deck $dir {} $netlist $cells scdoze_follow_1 0 1.2 100e-6
+    set handle [open [file join $dir toggle.sp]]
+    set deck [read $handle]
+    close $handle
+    lindex [regexp -line -inline {^Vd .*$} $deck] 0
+} -result {Vd d 0 PWL(0 1.2 0.000225 1.2 0.0002250001 0)}
+
 test figure_names {figure names drop the prefix and the drive} -body {
     lmap cell {scdoze_dcsff_1 scdoze_dcsffr_1 scdoze_rdcsff_1 SCDOZE_DCSFF_2} {toggle::figure_name $cell}
 } -result {dcsff dcsffr rdcsff dcsff}
