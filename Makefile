@@ -42,6 +42,7 @@ views:
 
 unit:
 	tclsh char/tests/all.tcl
+	tclsh benches/tests/all.tcl
 
 test: all unit
 	@echo "signoff/pending:"
