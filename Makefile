@@ -25,8 +25,8 @@ extract: layout
 # CHARACTERISATION
 
 lib: extract
-	tclsh char/char.tcl -config $(CONFIG) -netlists build/extracted -lef build/lef \
-		-out build/lib -runs build/char -jobs $(JOBS) $(CELLS)
+	tclsh char/char.tcl -config $(CONFIG) -netlist 'build/extracted/{cell}.spice' \
+		-lef 'build/lef/{cell}.lef' -out build/lib -runs build/char -jobs $(JOBS) $(CELLS)
 
 views: views-lib
 
