@@ -142,14 +142,28 @@ proc char::figures {context results area} {
         }
         dict lappend figures leakage [list $levels [dict get $results $key]]
     }
-    foreach pin [list $clock $data] {
+    foreach pin [list $clock $data] other_pin [list $data $clock] {
         set capacitance {rise {} fall {}}
+        set energies {}
         foreach key [lsort [dict keys $results $prefix/capacitance_${pin}_*]] {
-            dict for {edge farads} [dict get $results $key] {
-                dict lappend capacitance $edge $farads
+            regexp {_(\d)(\d)$} $key - other stored
+            set result [dict get $results $key]
+            foreach edge {rise fall} {
+                dict lappend capacitance $edge [lindex [dict get $result $edge] 0]
+            }
+            # Internal energy of an input is stated where no output moves.
+            if {$pin eq $data || $other == $stored} {
+                set levels [list $other_pin $other]
+                dict for {output state} [dict get $cell outputs] {
+                    lappend levels $output [measure::shows $context $output $stored]
+                }
+                lappend energies [list $levels [lindex [dict get $result rise] 1] [lindex [dict get $result fall] 1]]
             }
         }
         dict set figures capacitance $pin $capacitance
+        if {[llength $energies]} {
+            dict set figures energy $pin $energies
+        }
     }
     if {[llength [dict keys $results $prefix/delay_*]]} {
         dict for {pin state} [dict get $cell outputs] {

@@ -222,9 +222,24 @@ proc liberty::capacitance_lines {capacitance what} {
     return $lines
 }
 
+# Internal energy of an input pin in each state where no output moves: a list
+# of {levels rise_joules fall_joules}.
+proc liberty::passive_lines {energies what} {
+    set lines {}
+    foreach entry $energies {
+        lassign $entry levels rise fall
+        lappend lines "      internal_power () \{" "        when : \"[when $levels]\";"
+        foreach edge {rise fall} joules [list $rise $fall] {
+            lappend lines "        ${edge}_power (scalar) \{" "          values (\"[scaled energy $joules "$what $edge energy"]\");" "        \}"
+        }
+        lappend lines "      \}"
+    }
+    return $lines
+}
+
 # A flop's cell group. figures holds area (um2), leakage, capacitance (by
-# pin), delays ({pin {rise rows fall rows}}, each row by slew of {delay
-# transition} by load), constraints ({setup {rise rows fall rows} hold ...},
+# pin), energy (by input pin), delays ({pin {rise rows fall rows}}, each row by
+# slew of {delay transition energy} by load), constraints ({setup {rise rows fall rows} hold ...},
 # rows by data slew and columns by clock slew) and pulse ({high values low
 # values} by clock slew). Tables that are missing are left out.
 proc liberty::flop {name cell figures} {
@@ -265,6 +280,12 @@ proc liberty::flop {name cell figures} {
                 lappend lines {*}[table 8 ${edge}_transition TIMING_DELAY_7x7ds1 $slews $loads time $slew_rows "$name $pin ${edge}_transition"]
             }
             lappend lines "      \}"
+            lappend lines "      internal_power () \{" "        related_pin : \"$clock\";"
+            foreach edge {rise fall} {
+                set energy_rows [lmap row [dict get $tables $edge] {lmap triple $row {lindex $triple 2}}]
+                lappend lines {*}[table 8 ${edge}_power POWER_7x7ds1 $slews $loads energy $energy_rows "$name $pin ${edge}_power"]
+            }
+            lappend lines "      \}"
         }
         lappend lines "    \}"
     }
@@ -273,6 +294,9 @@ proc liberty::flop {name cell figures} {
     lappend lines "    pin ($clock) \{" "      clock : true;" "      direction : \"input\";" \
         "      related_power_pin : \"$power\";" "      related_ground_pin : \"$ground\";" "      max_transition : 2.5074;"
     lappend lines {*}[capacitance_lines [dict get $figures capacitance $clock] "$name $clock"]
+    if {[dict exists $figures energy $clock]} {
+        lappend lines {*}[passive_lines [dict get $figures energy $clock] "$name $clock"]
+    }
     if {[dict exists $figures pulse]} {
         lappend lines "      timing () \{" "        related_pin : \"$clock\";" "        timing_type : min_pulse_width;"
         foreach {edge level} {rise high fall low} {
@@ -287,6 +311,9 @@ proc liberty::flop {name cell figures} {
     lappend lines "    pin ($data) \{" "      direction : \"input\";" "      nextstate_type : \"data\";" \
         "      related_power_pin : \"$power\";" "      related_ground_pin : \"$ground\";" "      max_transition : 2.5074;"
     lappend lines {*}[capacitance_lines [dict get $figures capacitance $data] "$name $data"]
+    if {[dict exists $figures energy $data]} {
+        lappend lines {*}[passive_lines [dict get $figures energy $data] "$name $data"]
+    }
     if {[dict exists $figures constraints]} {
         foreach kind {hold setup} {
             lappend lines "      timing () \{" "        related_pin : \"$clock\";" "        timing_type : ${kind}_rising;"

@@ -120,16 +120,44 @@ proc measure::delays {context slew load} {
             lappend names ${node}_$tag
         }
     }
+    set supply v[spice::node [dict get $cell power]]
+    set windows [list a [expr {$first - $ramp / 2 - 10e-12}] [expr {$release - 10e-12}] \
+        b [expr {$second - $ramp / 2 - 10e-12}] [expr {$stop - 1e-12}]]
+    foreach {tag from to} $windows {
+        lappend control [format "meas tran e%s integ i(%s) from=%.9g to=%.9g" $tag $supply $from $to]
+        lappend control [format "meas tran i%s find i(%s) at=%.9g" $tag $supply $to]
+        lappend names e$tag i$tag
+    }
     set waves [dict create [dict get $cell clock] $clock [dict get $cell data] $data]
     set text [pool::simulate [deck $context "delay at slew $slew load $load" $waves [all_loads $context $load] $control]]
-    return [edge_figures $context [spice::results $text $names] $first $second]
+    set values [spice::results $text $names]
+    set energies {}
+    foreach {tag from to} $windows {
+        dict set energies $tag [supplied $values $tag [expr {$to - $from}] $vdd]
+    }
+    return [edge_figures $context $values $first $second $energies $load]
 }
 
-# {pin {rise {delay transition} fall {...}}} from a delay run's measures. Each
-# output must stand within 10% of its rail before each measured edge and at
-# the end.
-proc measure::edge_figures {context values first second} {
+# Energy that the supply gave over a window, less its standing current.
+proc measure::supplied {values tag window vdd} {
+    expr {-$vdd * ([dict get $values e$tag] - [dict get $values i$tag] * $window)}
+}
+
+# {pin {rise {delay transition energy} fall {...}}} from a delay run's
+# measures. Each output must stand within 10% of its rail before each measured
+# edge and at the end. The energy of an edge is what the supply gave, less
+# the load's CV2 of each output that rose, shared among the outputs.
+proc measure::edge_figures {context values first second energies load} {
     set vdd [dict get $context vdd]
+    set count [llength [dict keys [outputs $context]]]
+    set internal {}
+    foreach tag {a b} {
+        set rising 0
+        foreach pin [dict keys [outputs $context]] {
+            incr rising [shows $context $pin [expr {$tag eq "a"}]]
+        }
+        dict set internal $tag [expr {([dict get $energies $tag] - $rising * $load * $vdd * $vdd) / $count}]
+    }
     set result {}
     foreach {pin state} [outputs $context] {
         set node [spice::node $pin]
@@ -147,7 +175,7 @@ proc measure::edge_figures {context values first second} {
             if {$delay <= 0 || $transition <= 0} {
                 error "$pin $edge: delay $delay s and transition $transition s, where both must be above 0"
             }
-            dict set result $pin $edge [list $delay $transition]
+            dict set result $pin $edge [list $delay $transition [dict get $internal $tag]]
         }
     }
     return $result
@@ -183,15 +211,25 @@ proc measure::capacitance {context pin other stored} {
     set stop [expr {7e-9 + $window}]
     set node [spice::node $pin]
     set control [list [tran $stop]]
+    set supply v[spice::node [dict get $cell power]]
     foreach {tag time} {a 3e-9 b 7e-9} {
         set from [expr {$time - $ramp / 2 - 10e-12}]
         set to [expr {$from + $window}]
         lappend control [format "meas tran q%s integ i(v%s) from=%.6g to=%.6g" $tag $node $from $to]
         lappend control [format "meas tran i%s find i(v%s) at=%.6g" $tag $node $to]
+        lappend control [format "meas tran e%s integ i(%s) from=%.6g to=%.6g" $tag $supply $from $to]
+        lappend control [format "meas tran s%s find i(%s) at=%.6g" $tag $supply $to]
     }
     set title "capacitance of $pin, other input $other, stored $stored"
     set text [pool::simulate [deck $context $title $waves [all_loads $context $light] $control]]
-    return [charges [spice::results $text {qa ia qb ib}] $start $window $vdd]
+    set values [spice::results $text {qa ia qb ib ea sa eb sb}]
+    set result {}
+    dict for {edge farads} [charges $values $start $window $vdd] {
+        set tag [expr {($edge eq "rise") != $start ? "a" : "b"}]
+        set joules [supplied [dict create e$tag [dict get $values e$tag] i$tag [dict get $values s$tag]] $tag $window $vdd]
+        dict set result $edge [list $farads $joules]
+    }
+    return $result
 }
 
 # {rise farads fall farads} from the charge that the pin's source gave over

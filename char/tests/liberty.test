@@ -21,8 +21,10 @@ proc full_figures {} {
     set figures [dict create area 50.8032 leakage $leakage]
     dict set figures capacitance CLK {rise {3e-15 4e-15} fall {3.5e-15}}
     dict set figures capacitance D {rise {2e-15} fall {2.5e-15 1.5e-15}}
-    dict set figures delays Q rise [grid 7 7 {100e-12 30e-12}]
-    dict set figures delays Q fall [grid 7 7 {120e-12 25e-12}]
+    dict set figures delays Q rise [grid 7 7 {100e-12 30e-12 3e-15}]
+    dict set figures delays Q fall [grid 7 7 {120e-12 25e-12 2e-15}]
+    dict set figures energy CLK {{{D 0 Q 0} 1e-16 2e-16} {{D 1 Q 1} 1e-16 -2e-16}}
+    dict set figures energy D {{{CLK 0 Q 0} 5e-16 4e-16}}
     foreach kind {setup hold} {
         foreach edge {rise fall} {
             dict set figures constraints $kind $edge [grid 4 4 50e-12]
@@ -142,8 +144,10 @@ test flop-1 {the cell has its pins, ff group, power pins and every table} {
         [regexp {pg_pin \(VDD\) \{\s+pg_type : primary_power;} $text] \
         [regexp -all {leakage_power \(\)} $text] [regexp -all {cell_(rise|fall) \(TIMING_DELAY_7x7ds1\)} $text] \
         [regexp -all {timing_type : (setup|hold)_rising;} $text] [regexp -all {timing_type : min_pulse_width;} $text] \
-        [regexp {cell_leakage_power : 435;} $text]
-} {1 1 1 8 2 2 1 1}
+        [regexp {cell_leakage_power : 435;} $text] [regexp -all {internal_power \(\)} $text] \
+        [regexp {when : "D&Q";\s+rise_power \(scalar\) \{\s+values \("0.0001"\);\s+\}\s+fall_power \(scalar\) \{\s+values \("-0.0002"\);} $text] \
+        [regexp {rise_power \(POWER_7x7ds1\)} $text]
+} {1 1 1 8 2 2 1 1 4 1 1}
 
 test flop-2 {braces balance} {
     set text [liberty::library x $corner source [list [liberty::flop flop $cell [full_figures]]]]
@@ -151,7 +155,7 @@ test flop-2 {braces balance} {
 } 1
 
 test flop-3 {without tables, the cell still has its function, capacitance and leakage} {
-    set figures [dict remove [full_figures] delays constraints pulse]
+    set figures [dict remove [full_figures] delays constraints pulse energy]
     set text [join [liberty::flop flop $cell $figures] \n]
     list [regexp {timing \(\)} $text] [regexp -all -line {^\s+capacitance : } $text] [regexp {function : "IQ"} $text]
 } {0 2 1}
@@ -215,12 +219,13 @@ test figures-1 {results become the cell's figures, leakage states in a fixed ord
     foreach key {111 000 101 010 100 001 011 110} {
         dict set results flop/tt/leakage_$key [scan $key %d]e-12
     }
-    foreach key {CLK_11 CLK_00 D_10 D_01} {
-        dict set results flop/tt/capacitance_$key {rise 2e-15 fall 3e-15}
+    foreach key {CLK_11 CLK_01 D_10 D_01} {
+        dict set results flop/tt/capacitance_$key {rise {2e-15 1e-16} fall {3e-15 2e-16}}
     }
     set figures [char::figures $context $results 50]
     list [lindex [dict get $figures leakage] 0] [lindex [dict get $figures leakage] end] \
-        [dict get $figures capacitance CLK] [dict exists $figures delays]
-} {{{CLK 0 D 0 Q 0} 0e-12} {{CLK 1 D 1 Q 1} 111e-12} {rise {2e-15 2e-15} fall {3e-15 3e-15}} 0}
+        [dict get $figures capacitance CLK] [dict exists $figures delays] [dict get $figures energy CLK] \
+        [llength [dict get $figures energy D]]
+} {{{CLK 0 D 0 Q 0} 0e-12} {{CLK 1 D 1 Q 1} 111e-12} {rise {2e-15 2e-15} fall {3e-15 3e-15}} 0 {{{D 1 Q 1} 1e-16 2e-16}} 2}
 
 cleanupTests

@@ -124,29 +124,37 @@ proc delay_values {args} {
     return [dict merge $values $args]
 }
 
-test edges-1 {delays run from the clock's 50% time, slews from 20% to 80%} {
-    set figures [measure::edge_figures $context [delay_values] 3e-9 9e-9]
+set energies {a 30e-15 b 5e-15}
+
+test edges-1 {delays run from the clock's 50% time, slews from 20% to 80%, and the rise's energy is less the load's} {
+    set figures [measure::edge_figures $context [delay_values] 3e-9 9e-9 $energies 10e-15]
     lmap {edge both} [dict get $figures Q] {list $edge {*}[lmap value $both {format %.3g $value}]}
-} {{rise 1e-10 7e-11} {fall 2e-10 1.5e-10}}
+} {{rise 1e-10 7e-11 1.56e-14} {fall 2e-10 1.5e-10 5e-15}}
 
 test edges-2 {an output just past 10% from its rail before an edge fails} {
-    fails {measure::edge_figures $context [delay_values q_s1 1.0799] 3e-9 9e-9} "Q is at 1.0799 V where it should stand at 1.2 V (s1): *"
+    fails {measure::edge_figures $context [delay_values q_s1 1.0799] 3e-9 9e-9 $energies 1e-15} "Q is at 1.0799 V where it should stand at 1.2 V (s1): *"
 } ok
 
 test edges-3 {an output that has not settled at the end fails} {
-    fails {measure::edge_figures $context [delay_values q_s2 0.5] 3e-9 9e-9} "Q is at 0.5 V where it should stand at 0.0 V (s2): *"
+    fails {measure::edge_figures $context [delay_values q_s2 0.5] 3e-9 9e-9 $energies 1e-15} "Q is at 0.5 V where it should stand at 0.0 V (s2): *"
 } ok
 
 test edges-4 {a crossing before the clock edge fails} {
-    fails {measure::edge_figures $context [delay_values q_a50 2.9e-9] 3e-9 9e-9} "Q rise: delay * s and transition * s, where both must be above 0"
+    fails {measure::edge_figures $context [delay_values q_a50 2.9e-9] 3e-9 9e-9 $energies 1e-15} "Q rise: delay * s and transition * s, where both must be above 0"
 } ok
 
 test edges-5 {an inverted output falls on the edge that stores 1} {
     set values [dict merge [delay_values] {qn_s0 1.2 qn_s1 0 qn_s2 1.2 qn_a50 3.2e-9 qn_a80 3.1e-9 qn_a20 3.3e-9 qn_b50 9.3e-9 qn_b20 9.2e-9 qn_b80 9.4e-9}]
-    dict keys [dict get [measure::edge_figures $pair $values 3e-9 9e-9] QN]
-} {fall rise}
+    set figures [measure::edge_figures $pair $values 3e-9 9e-9 $energies 10e-15]
+    list [dict keys [dict get $figures QN]] [format %.3g [lindex [dict get $figures QN fall] 2]] \
+        [format %.3g [lindex [dict get $figures Q rise] 2]]
+} {{fall rise} 7.8e-15 7.8e-15}
 
 # CHARGE
+
+test supplied-1 {energy from the supply, less its standing current over the window} {
+    format %.4g [measure::supplied {ea -2e-15 ia -1e-7} a 2e-9 1.2]
+} 2.16e-15
 
 test charges-1 {charge over swing, less the standing current, on each edge} {
     set values {qa -4.2e-15 ia 0 qb 3.6e-15 ib 1e-7}
