@@ -8,10 +8,10 @@ CONFIG   := signoff/scdoze.toml
 JOBS     ?= $(shell nproc)
 KIT_FLOP := sg13g2_dfrbp_1
 
-.PHONY: all layout extract lib views views-lib unit test clean
+.PHONY: all layout extract lib verilog views views-lib unit test clean
 .DELETE_ON_ERROR:
 
-all: layout extract lib
+all: layout extract lib verilog
 
 # LAYOUT
 
@@ -28,11 +28,17 @@ lib: extract
 	tclsh char/char.tcl -config $(CONFIG) -netlist 'build/extracted/{cell}.spice' \
 		-lef 'build/lef/{cell}.lef' -out build/lib -runs build/char -jobs $(JOBS) $(CELLS)
 
+verilog: lib
+	for cell in $(CELLS); do \
+		tclsh char/specify.tcl build/lib/scdoze_tt_1p20V_25C.lib $$cell cells/$$cell/$$cell.v build/verilog/$$cell.v || exit 1; \
+	done
+
 views: views-lib
 
-views-lib: lib
+views-lib: lib verilog
 	mkdir -p lib
 	cp build/lib/*.lib lib/
+	for cell in $(CELLS); do cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
 
 # COMMITTED VIEWS
 

@@ -28,5 +28,6 @@ proc fails {script pattern} {
     return $message
 }
 
+testConstraint iverilog [expr {[auto_execok iverilog] ne ""}]
 testConstraint ngspice [expr {[auto_execok ngspice] ne "" && [info exists env(PDK_ROOT)]
     && [file exists [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOSlv.lib]]}]

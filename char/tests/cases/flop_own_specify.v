@@ -1,0 +1,6 @@
+module flop (Q, CLK, D);
+	output Q;
+	input CLK, D;
+	specify
+	endspecify
+endmodule

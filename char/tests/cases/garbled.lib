@@ -1,0 +1,6 @@
+library (x) {
+  cell (flop) {
+    area : 1.0
+    pin (Q) {
+  }
+}
