@@ -29,6 +29,22 @@ ngspice runs on the IHP models need `PDK=ihp-sg13g2`. The Makefile sets it, beca
 
 `make views` copies the built LEF and Liberty into lef/ and lib/, which are committed. The sign-off run compares the committed views with the ones just built.
 
+## Characterisation
+
+char/char.tcl reads the netlist that `signoff extract` writes for each cell and runs ngspice at every corner of signoff/scdoze.toml, in a pool of `JOBS` workers with one run folder and one ngspice thread each. It writes build/lib/scdoze_tt_1p20V_25C.lib and build/lib/scdoze_ss_1p08V_125C.lib in the kit's units, thresholds and index grids. char/specify.tcl then puts a specify block, taken from the typical Liberty, into each cell's Verilog model.
+
+The figures are defined as follows.
+
+- Inputs are driven by a straight ramp, whose 20-80% time is the table's slew. signoff's arcs check drives the same ramp (`[models] waveform`).
+- Delays run from the clock's 50% crossing to the output's, and output slews from 20% to 80% of the swing.
+- Setup and hold are the least separation of D and the clock at which the flop still stores with at most 10% more clock-to-Q delay than far from the edge. Each is the greater of two races: one in which Q switches, and one in which Q must stand and may move by at most 10% of the swing. They are found by bisection with 10 steps.
+- Minimum pulse width is the shortest high or low clock pulse after which the flop stores with at most 10% more delay, by the same bisection.
+- Input capacitance is the charge that the pin's driver gives over one edge, less its standing current, over the swing, in every state of the other input and the stored value.
+- Leakage is the DC power from every source at each clock, D and stored value, at gmin 1e-15. The transient that reaches each state gives the operating point its starting node voltages. The cell's figure is the mean of the states.
+- Internal energy of the clock-to-Q arc is what the supply gives over the edge, less CV2 of the load on the rising output. Input pins have their energy where no output moves.
+
+char/tests holds the characteriser's unit tests (`tclsh char/tests/all.tcl`). A few of them run ngspice on the schematic of scdoze_dcsff_1.
+
 ## Layout of the repository
 
 | Path | Contents |
