@@ -121,7 +121,7 @@ proc measure::delays {context slew load} {
         }
     }
     set supply v[spice::node [dict get $cell power]]
-    set windows [list a [expr {$first - $ramp / 2 - 10e-12}] [expr {$release - 10e-12}] \
+    set windows [list a [expr {$first - $ramp / 2 - 10e-12}] [expr {$release - [spice::ramp $quick] / 2 - 50e-12}] \
         b [expr {$second - $ramp / 2 - 10e-12}] [expr {$stop - 1e-12}]]
     foreach {tag from to} $windows {
         lappend control [format "meas tran e%s integ i(%s) from=%.9g to=%.9g" $tag $supply $from $to]
