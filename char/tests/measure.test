@@ -150,6 +150,31 @@ test edges-5 {an inverted output falls on the edge that stores 1} {
         [format %.3g [lindex [dict get $figures Q rise] 2]]
 } {{fall rise} 7.8e-15 7.8e-15}
 
+test delays-deck-1 {the first edge's energy window ends before the clock's next edge starts} -setup {
+    rename pool::simulate saved_simulate
+    proc pool::simulate {deck} {
+        set ::captured $deck
+        error "captured"
+    }
+    set saved $env(PDK_ROOT)
+    set env(PDK_ROOT) $cases/kit
+} -body {
+    catch {measure::delays $context 0.6408e-9 0.3e-12}
+    regexp -line {^vclk clk 0 pwl\((.*)\)$} $::captured - points
+    regexp -line {^meas tran ea integ \S+ from=\S+ to=(\S+)$} $::captured - end
+    # The clock stands high from the top of each rise to the start of the next
+    # fall; the last fall starts at the second last such point.
+    set times [lmap {time volts} $points {set time}]
+    set levels [lmap {time volts} $points {set volts}]
+    set high [lsearch -all $levels 1.2]
+    set fall_start [lindex $times [lindex $high end-1]]
+    expr {$end < $fall_start}
+} -cleanup {
+    rename pool::simulate {}
+    rename saved_simulate pool::simulate
+    set env(PDK_ROOT) $saved
+} -result 1
+
 # CHARGE
 
 test supplied-1 {energy from the supply, less its standing current over the window} {
