@@ -1,9 +1,6 @@
-# What the characteriser needs to know of each cell beyond its netlist. A flop
-# stores D on the rising edge of its clock. outputs maps each output to IQ or
-# IQN, ties holds inputs at a fixed level (a kit flop's reset, when it is
-# characterised for comparison).
-
 namespace eval cells {
+    # A tie holds an input at a fixed level, such as a kit flop's reset in a
+    # comparison run.
     variable cells {
         scdoze_dcsff_1 {
             kind flop

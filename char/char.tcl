@@ -1,6 +1,4 @@
 #!/usr/bin/env tclsh
-# Characterises cells at every corner of a signoff configuration and writes
-# one Liberty file per corner.
 
 set here [file dirname [file normalize [info script]]]
 foreach part {spice pool netlist corners cells measure liberty} {

@@ -1,9 +1,3 @@
-# The corners of a signoff configuration and the file it includes, whose path
-# is relative to the project's root. name, process, vdd and temp come from the
-# specification's [[corner]] rows and lib from the configuration's. Only
-# [[corner]] tables are read closely, and a line in them that is not a plain
-# key and value fails.
-
 namespace eval corners {
     variable number {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?}
 }
@@ -82,7 +76,9 @@ proc corners::tables {path root} {
     return $found
 }
 
-# A list of corner dicts: name, process, vdd, temp, lib.
+# A list of corner dicts: name, process, vdd, temp and lib. The included file
+# is found from the project's root. Only [[corner]] tables are read closely,
+# and a line in them that is no plain key and value fails.
 proc corners::load {path {root .}} {
     set merged {}
     set order {}

@@ -1,8 +1,5 @@
-# Liberty in the kit's conventions: ns, pF, pW, uA, V and kohm, 50% delay
-# thresholds, 20-80% slews and the kit's index grids. Figures come in seconds,
-# farads and watts.
-
 namespace eval liberty {
+    # THE KIT'S INDEX GRIDS
     variable slews {0.0186e-9 0.0966e-9 0.174e-9 0.3294e-9 0.6408e-9 1.263e-9 2.5074e-9}
     variable loads {0.001e-12 0.0234e-12 0.039e-12 0.0648e-12 0.108e-12 0.18e-12 0.3e-12}
     variable constraint_slews {0.0186e-9 0.51636e-9 1.263e-9 2.5074e-9}

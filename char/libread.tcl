@@ -1,8 +1,3 @@
-# A small Liberty reader. A group is a dict of type, name (its arguments),
-# attributes (simple and complex, by name, each a list of its values in order)
-# and groups (a list). Anything that does not parse fails with where it
-# stopped.
-
 namespace eval libread {}
 
 proc libread::tokens {text} {
@@ -35,6 +30,8 @@ proc libread::unquote {token} {
     return $token
 }
 
+# The library group: a dict of type, name (its arguments), attributes (by
+# name, each a list of its values) and groups.
 proc libread::parse {text} {
     set tokens [tokens $text]
     set at 0

@@ -1,7 +1,3 @@
-# Measurements of a flop at one corner. Each procedure is a pool task: it
-# builds decks, runs them through pool::simulate and returns figures in
-# seconds, farads and watts. A measurement that cannot be made fails.
-
 namespace eval measure {
     variable quick 50e-12
     variable light 1e-15

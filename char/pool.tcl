@@ -1,8 +1,3 @@
-# Each task is a command run in a coroutine of its own, in a run folder of its
-# own. It calls pool::simulate for every ngspice run, which hands the deck to
-# the pool and returns the log once a worker has run it. At most jobs runs go
-# at a time, each ngspice with one thread.
-
 namespace eval pool {
     variable simulator {ngspice -b}
     variable spiceinit ""
@@ -17,6 +12,8 @@ namespace eval pool {
     variable next 0
 }
 
+# Runs a deck from inside a task's coroutine and returns ngspice's log, once
+# a worker is free and the run has ended.
 proc pool::simulate {deck} {
     variable folders
     variable counts
@@ -120,8 +117,9 @@ proc pool::collect {channel coroutine name deck text} {
     incr tick
 }
 
-# tasks is a list of name and command pairs. Returns a dict of each task's
-# result. A task that fails stops new runs, and once the runs going have
+# tasks is a list of name and command pairs. Each command runs in a coroutine
+# and run folder of its own, and at most jobs runs go at a time. Returns a
+# dict of each task's result. A task that fails stops new runs, and once the runs going have
 # ended, the pool fails with every failed task's message.
 proc pool::run {tasks jobs root} {
     variable queue {}

@@ -1,8 +1,4 @@
 #!/usr/bin/env tclsh
-# Writes a cell's Verilog model with a specify block taken from the typical
-# Liberty: the clock-to-output delays at the second slew and load of the
-# grid, setup and hold at the fastest slews, and pulse widths at the fastest
-# slew.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here libread.tcl]
@@ -16,7 +12,9 @@ proc specify::ns {value what} {
     return [format %.3f $value]
 }
 
-# The specify lines of a flop from its Liberty cell group.
+# The specify lines of a flop from its Liberty cell group: clock-to-output
+# delays at the second slew and load of the grid, setup, hold and pulse
+# widths at the fastest slews.
 proc specify::flop {cell library} {
     set name [lindex [dict get $cell name] 0]
     set ff [libread::child $cell ff]

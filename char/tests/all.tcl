@@ -1,11 +1,9 @@
-# Runs every suite in this folder in a tclsh of its own and ends with one
-# line of totals. Fails if a suite fails, crashes or runs no test.
-
 set here [file dirname [file normalize [info script]]]
 set passed 0
 set failed 0
 set skipped 0
 set broken {}
+# A suite that crashes or runs no test fails the whole.
 foreach suite [lsort [glob -directory $here *.test]] {
     set status [catch {exec [info nameofexecutable] $suite 2>@1} output]
     puts $output

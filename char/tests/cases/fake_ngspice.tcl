@@ -1,8 +1,7 @@
-# Stands in for ngspice in the pool's tests: the deck's first line says what
-# to do.
 set channel [open [lindex $argv 0]]
 set first [gets $channel]
 close $channel
+# THE DECK'S FIRST LINE SAYS WHAT TO DO
 switch -glob -- $first {
     "* value *" {
         puts "value = [lindex $first 2]"
