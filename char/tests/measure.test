@@ -210,6 +210,18 @@ test static-3 {power that hangs on gmin fails} {
     fails {measure::static_power $context state {watts {9e-10 4e-10} level_q {1.2 1.2}} 1} "state: power is 9e-10 W at gmin 1e-12 and 4e-10 W at 1e-15"
 } ok
 
+test static-6 {power at the coarse gmin just inside half the fine one, plus 1 pW, passes} {
+    measure::static_power $context state [list watts [list [expr {4e-10 * 1.5 + 1e-12 - 1e-16}] 4e-10] level_q {1.2 1.2}] 1
+} 4e-10
+
+test static-7 {power at the coarse gmin just past half the fine one, plus 1 pW, fails} {
+    fails {measure::static_power $context state [list watts [list [expr {4e-10 * 1.5 + 1e-12 + 1e-16}] 4e-10] level_q {1.2 1.2}] 1} "state: power is * W at gmin 1e-12 and 4e-10 W at 1e-15"
+} ok
+
+test static-8 {an output just past 10% of the swing from its rail fails} {
+    fails {measure::static_power $context state {watts {4e-10 4e-10} level_q {1.2 1.0799}} 1} "state: the operating point has Q at 1.0799 V, not 1.2 V"
+} ok
+
 test static-4 {power that is not above 0 fails} {
     fails {measure::static_power $context state {watts {0 0} level_q {1.2 1.2}} 1} "state: power is 0 W at gmin 1e-12 and 0 W at 1e-15"
 } ok
