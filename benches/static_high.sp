@@ -20,10 +20,10 @@ run
 meas tran supply find v(VDD) at=200u
 meas tran sense1 max v(x1.dcs1) from=30n to=200u
 meas tran sense2 max v(x2.dcs2) from=30n to=200u
-meas tran q1_end find v(q1) at=200u
-meas tran q2_end find v(q2) at=200u
+meas tran q1_high max v(q1) from=30n to=200u
+meas tran q2_low min v(q2) from=30n to=200u
 let sense = 500 * (sense1 + sense2 + abs(sense1 - sense2))
-let held = (q1_end lt 0.1 * supply) and (q2_end gt 0.9 * supply)
+let held = (q1_high lt 0.1 * supply) and (q2_low gt 0.9 * supply)
 echo "dcsff_sense_high_mv = $&sense"
 echo "dcsff_static_held = $&held"
 .endc

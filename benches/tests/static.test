@@ -187,6 +187,10 @@ test high_past {Q just below 90 % of the supply with D low is not held} -body {
     bench high_past static_high_past.spice
 } -result {0 {{dcsff_sense_high_mv = 0} {dcsff_static_held = 0}}}
 
+test glitch {Q that leaves its level in the hold and comes back is not held} -body {
+    bench glitch static_glitch.spice
+} -result {0 {{dcsff_sense_high_mv = 0} {dcsff_static_held = 0}}}
+
 # FAILURES
 
 test missing {a missing netlist fails} -body {

@@ -1,4 +1,4 @@
-* Static bench case: Q ends at 119 mV with D high and at 1.081 V with D low, just inside
+* Static bench case: Q sits at 119 mV with D high and at 1.081 V with D low, just inside
 * 10 % and 90 % of the 1.2 V supply
 .subckt scdoze_dcsff_1 Q CLK D VDD VSS
 V1 dcs1 VSS 0

@@ -1,4 +1,4 @@
-* Static bench case: Q ends at 119 mV with D high and at 1.079 V with D low, just below
+* Static bench case: Q sits at 119 mV with D high and at 1.079 V with D low, just below
 * 90 % of the 1.2 V supply
 .subckt scdoze_dcsff_1 Q CLK D VDD VSS
 V1 dcs1 VSS 0

@@ -1,4 +1,4 @@
-* Static bench case: Q ends at 121 mV with D high, just above 10 % of the 1.2 V supply,
+* Static bench case: Q sits at 121 mV with D high, just above 10 % of the 1.2 V supply,
 * and at 1.081 V with D low
 .subckt scdoze_dcsff_1 Q CLK D VDD VSS
 V1 dcs1 VSS 0
