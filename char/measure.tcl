@@ -43,11 +43,7 @@ proc measure::deck {context title waves loads control} {
             error "deck $title has no wave for $pin"
         }
         lassign [dict get $waves $pin] level edges
-        if {[llength $edges]} {
-            dict set sources $pin [spice::pwl $level $edges 0 $vdd]
-        } else {
-            dict set sources $pin [expr {$level ? $vdd : 0}]
-        }
+        dict set sources $pin [spice::pwl $level $edges 0 $vdd]
     }
     set loading {}
     foreach pin [dict keys [outputs $context]] {
@@ -410,8 +406,27 @@ proc measure::race {context title stored before data_edge clock_edges clock_leve
             lappend names ${node}_far
         }
     }
-    set text [pool::simulate [deck $context $title $waves [all_loads $context $light] $control]]
+    set text [session_run $context $title $waves [all_loads $context $light] $control]
     return [outcome $context [spice::results $text $names $optional] $expected $from]
+}
+
+# One run in the task's interactive ngspice. The first loads the circuit, and
+# each later one sets the clock and data sources anew. Both are always PWL
+# sources, so that later runs can alter them.
+proc measure::session_run {context title waves loads control} {
+    set cell [dict get $context cell]
+    set vdd [dict get $context vdd]
+    if {![pool::has_session]} {
+        spice::clean [pool::session [deck $context $title $waves $loads {}]]
+        return [pool::send [join [list "set num_threads=1" {*}$control] \n]]
+    }
+    set commands {}
+    foreach role {clock data} {
+        set pin [dict get $cell $role]
+        lassign [dict get $waves $pin] level edges
+        lappend commands "alter @v[spice::node $pin]\[pwl\] = \[ [join [spice::pwl $level $edges 0 $vdd]] \]"
+    }
+    return [pool::send [join [list {*}$commands "destroy all" {*}$control] \n]]
 }
 
 # {pin {works delay glitch}} from a race's measures: whether the output ends

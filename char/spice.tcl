@@ -74,7 +74,8 @@ proc spice::node {port} {
 }
 
 # A deck holds one cell, a source on every port but the outputs, a load on
-# each output and the control lines given.
+# each output and the control lines given. With no control lines it has no
+# control block, for an interactive ngspice.
 proc spice::deck {title corner netlist cell ports sources loads control {extra ""}} {
     variable options
     set lines [list "* $title" {*}[models $corner]]
@@ -84,17 +85,23 @@ proc spice::deck {title corner netlist cell ports sources loads control {extra "
     lappend lines "xdut [join [lmap port $ports {node $port}]] $cell"
     dict for {port source} $sources {
         set name [node $port]
-        if {[llength $source] == 1} {
-            lappend lines "v$name $name 0 $source"
-        } else {
-            lappend lines "v$name $name 0 pwl([join $source])"
-        }
+        lappend lines "v$name $name 0 [element $source]"
     }
     dict for {port farads} $loads {
         lappend lines "cload_[node $port] [node $port] 0 $farads"
     }
-    lappend lines .control "set num_threads=1" {*}$control quit .endc .end
+    if {[llength $control]} {
+        lappend lines .control "set num_threads=1" {*}$control quit .endc
+    }
+    lappend lines .end
     return [join $lines \n]\n
+}
+
+proc spice::element {source} {
+    if {[llength $source] == 1} {
+        return $source
+    }
+    return "pwl([join $source])"
 }
 
 # LOGS
@@ -132,6 +139,13 @@ proc spice::values {text} {
         }
     }
     return $found
+}
+
+proc spice::clean {text} {
+    set errors [errors $text]
+    if {[llength $errors]} {
+        error "ngspice: [lindex $errors 0]"
+    }
 }
 
 proc spice::check {text} {

@@ -283,6 +283,22 @@ test ngspice-2 {leakage of one state lies between 10 pW and 10 nW} -constraints 
     expr {$watts > 10e-12 && $watts < 10e-9}
 } -result 1
 
+proc two_captures {context first second} {
+    measure::capture $context setup 1 switching 18.6e-12 18.6e-12 {} $first
+    measure::capture $context setup 1 switching 18.6e-12 18.6e-12 {} $second
+}
+
+test ngspice-5 {a capture after another in the same session equals one in a fresh session} -constraints ngspice -setup {
+    set pool::simulator {ngspice -b}
+    set pool::interactive {ngspice -p}
+    set pool::spiceinit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+    set live [dcsff_context]
+} -body {
+    set results [pool::run [list both [list two_captures $live 1e-9 0.35e-9] \
+        alone [list measure::capture $live setup 1 switching 18.6e-12 18.6e-12 {} 0.35e-9]] 2 [makeDirectory ngspice_runs]]
+    expr {[dict get $results both] eq [dict get $results alone]}
+} -result 1
+
 test ngspice-3 {garbled ngspice output fails a delay measurement, never giving a figure} -setup {
     set pool::simulator [list [info nameofexecutable] [file join $cases fake_ngspice.tcl]]
     set pool::spiceinit ""

@@ -1,6 +1,7 @@
 source [file join [file dirname [info script]] setup.tcl]
 
 set pool::simulator [list [info nameofexecutable] [file join $cases fake_ngspice.tcl]]
+set pool::interactive [list [info nameofexecutable] [file join $cases fake_ngspice.tcl] -p]
 set runs [makeDirectory pool_runs]
 
 proc value_task {value} {
@@ -74,5 +75,51 @@ test run-11 {a pool runs again after a failed one} {
     catch {pool::run {bad {raw_task {exit 1}}} 1 $runs}
     dict get [pool::run {a {value_task 7}} 2 $runs] a
 } {7 8 2}
+
+# SESSIONS
+
+proc session_task {title commands} {
+    spice::clean [pool::session "* $title\n"]
+    set values {}
+    foreach command $commands {
+        lappend values [dict get [spice::results [pool::send $command] {value}] value]
+    }
+    return $values
+}
+
+test session-1 {a session keeps its state from one command to the next} {
+    dict get [pool::run {a {session_task value {tran tran tran}}} 1 $runs] a
+} {1 2 3}
+
+test session-2 {sessions of several tasks share the workers} {
+    set results [pool::run {a {session_task value {tran tran}} b {session_task value {tran}} c {session_task value {tran tran}}} 2 $runs]
+    list [dict get $results a] [dict get $results b] [dict get $results c]
+} {{1 2} 1 {1 2}}
+
+test session-3 {an ngspice that dies in a session fails the task} {
+    fails {pool::run {a {session_task value {tran die}}} 1 $runs} \
+        "1 of 1 tasks failed\na: ngspice session ended before its commands were done; see */a/run1.log"
+} ok
+
+test session-4 {an error while the deck loads fails the task} {
+    fails {pool::run {a {session_task broken {tran}}} 1 $runs} "1 of 1 tasks failed\na: ngspice: Error: unknown subckt"
+} ok
+
+test session-5 {a task with a session cannot start a run} {
+    fails {pool::run {a {session_task value {tran}; pool::simulate "* value 1\n"}} 1 $runs} \
+        "1 of 1 tasks failed\na: the task has a session, so it cannot start a run"
+} ok
+
+test session-6 {a command outside a session fails} {
+    fails {pool::run {a {pool::send tran}} 1 $runs} "1 of 1 tasks failed\na: the task has no session"
+} ok
+
+test session-7 {the log of a session holds what it printed} {
+    pool::run {a {session_task value {tran tran}}} 1 $runs
+    set channel [open [file join $runs a run1.log]]
+    set text [read $channel]
+    close $channel
+    regexp -all {value = } $text
+} 2
 
 cleanupTests
