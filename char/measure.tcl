@@ -54,9 +54,10 @@ proc measure::deck {context title waves loads control} {
         $sources $loading $control]
 }
 
-# ngspice's own step control sets the accuracy of these edges; a cap on the
-# step below 50 ps moved no delay by more than 0.2% and took up to six times
-# as long.
+# ngspice's own step control sets the accuracy of these edges. In a trial on
+# the schematic of scdoze_dcsff_1 at tt, caps on the step from 1 ps to 200 ps
+# moved no delay by more than 0.2% and no slew by more than 0.6%, and 1 ps
+# took six times as long as 50 ps.
 proc measure::tran {stop} {
     variable longest
     return [format "tran %.4g %.9g 0 %.4g" [expr {$longest / 10}] $stop $longest]
@@ -77,10 +78,9 @@ proc measure::all_loads {context load} {
 
 # CLOCK TO OUTPUT
 
-# Delay and slew of every output at one input slew and load. The flop stores 0,
-# D rises, the measured clock edge stores 1, D falls and the next measured
-# edge stores 0. Each figure is {delay transition} by the library's 50% and
-# 20-80% thresholds.
+# Delay, slew and internal energy of every output at one input slew and load.
+# The flop stores 0, D rises, the measured clock edge stores 1, D falls and
+# the next measured edge stores 0.
 proc measure::delays {context slew load} {
     variable quick
     set cell [dict get $context cell]
