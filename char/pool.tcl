@@ -198,7 +198,11 @@ proc pool::collect {channel coroutine name deck text} {
     puts -nonewline $out $text
     close $out
     if {$status} {
-        step $coroutine $name [list error "ngspice failed: [lindex [split [string trim $message] \n] end]; see $log"]
+        set why [lindex [split [string trim $message] \n] end]
+        if {[regexp -line -nocase {^.*\yerror\y.*$} $text line]} {
+            set why [string trim $line]
+        }
+        step $coroutine $name [list error "ngspice failed: $why; see $log"]
     } else {
         step $coroutine $name [list ok $text]
     }
