@@ -20,14 +20,14 @@ ngspice runs on the IHP models need `PDK=ihp-sg13g2`. The Makefile sets it, beca
 
 ## Building and testing
 
-    make          # layout, extraction and Liberty of every cell
+    make          # layout, extraction, Liberty and Verilog specify blocks of every cell
     make test     # the above, our unit tests, then signoff run signoff/scdoze.toml
 
 `make` stops at the first failure. `JOBS` sets the number of ngspice workers of the characteriser (default: the number of cores).
 
 `make test` prints signoff/pending before the sign-off run. That file lists, one row each, what is not met or not built yet. signoff ends with a verdict line, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-`make views` copies the built LEF and Liberty into lef/ and lib/, which are committed. The sign-off run compares the committed views with the ones just built.
+`make views` copies the built LEF, Liberty and Verilog models into lef/, lib/ and cells/, which are committed. The sign-off run compares the committed views with the ones just built.
 
 ## Characterisation
 
