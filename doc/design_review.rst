@@ -103,3 +103,17 @@ dual change-sensing flip-flop has 24 transistors and no floating node.
        the clock foot while CLK is high. The cell has 26 transistors. doc/dcsff.md gives the
        reason and the figures.
      - doc/dcsff.md and its runs; the logic check and the toggle bench on the extracted netlist.
+   * - 9
+     - Hold time and clock-to-Q of the schematic against sg13g2_dfrbp_1 at tt, 5 fF on Q, hold
+       taken as the latest D change after the edge that pushes clock-to-Q out by less than 10%.
+       scdoze_dcsff_1 needs 64 ps (Q rising) and 96 ps (Q falling), the kit's flip-flop -22 and
+       -43 ps, so the excess is well over the specification's 50 ps. The slower clock-to-Q edge is
+       236 ps against 192 ps (ratio 1.23, limit 1.3). A data change after the edge discharges the
+       armed sensing node through MN2 or MN4 until the slave has fully flipped.
+     - high
+     - Not fixed yet. Cutting the data pull-downs with the slave nodes took the hold to -10 and
+       34 ps but let the idle sensing node float during the flip and slowed clock-to-Q to 288 ps.
+       Longer MN2 and MN4 (0.30/0.60 um) gave 29 and 52 ps but slow the disarming of a glitch.
+       The circuit is revised with the flops bench.
+     - Not built yet: flops bench, rows dcsff_hold and dcsff_clock_to_q. The figures here are from
+       an exploratory ngspice bisection on the schematic that is not part of the repository.

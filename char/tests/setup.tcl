@@ -2,8 +2,8 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set tests [file dirname [file normalize [info script]]]
-set cases [file join $tests cases]
 set root [file dirname [file dirname $tests]]
+set cases [file join $root tests cases char]
 file mkdir [file join $root build tests]
 configure -tmpdir [file join $root build tests]
 foreach part {spice pool netlist corners cells measure liberty} {

@@ -1,4 +1,4 @@
-include = "char/tests/cases/corners/limits.toml"
+include = "tests/cases/char/corners/limits.toml"
 
 [[corner]]
 name = "tt"

@@ -1,4 +1,4 @@
-include = "char/tests/cases/corners/absent.toml"
+include = "tests/cases/char/corners/absent.toml"
 
 [[corner]]
 name = "tt"
