@@ -1,0 +1,9 @@
+# Sourced inside Magic with the kit's magicrc loaded.
+
+namespace eval scdoze {
+    variable library [file dirname [file normalize [info script]]]
+}
+
+foreach part {row device wire pin export} {
+    source [file join $scdoze::library $part.tcl]
+}
