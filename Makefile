@@ -14,7 +14,16 @@ all: layout extract lib
 
 # LAYOUT
 
-layout:
+MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_TCL := $(wildcard tcl/*.tcl)
+VIEWS      := $(foreach cell,$(CELLS),build/mag/$(cell).mag build/gds/$(cell).gds build/lef/$(cell).lef)
+
+.SECONDEXPANSION:
+build/mag/%.mag build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.tcl $(LAYOUT_TCL)
+	@mkdir -p build
+	SCDOZE_CELL=$* $(MAGIC) tcl/build.tcl </dev/null >build/$*.layout.log 2>&1 || { tail -n 20 build/$*.layout.log; exit 1; }
+
+layout: $(VIEWS)
 
 # EXTRACTION
 
@@ -26,7 +35,9 @@ lib:
 
 # COMMITTED VIEWS
 
-views:
+views: $(CELLS:%=build/lef/%.lef)
+	mkdir -p lef
+	cp $^ lef/
 
 # TESTS
 

@@ -325,8 +325,15 @@ proc scdoze::step {first second column} {
 proc scdoze::contacts {name index args} {
     variable contact_half
     variable diffusion_past_contact
+    variable trimmed
     set device [info_of $name]
     set x [col $name $index]
+    # A second trim would cut the contacts left by the first.
+    set key [list [dict get $device type] [um $x]]
+    if {[dict exists $trimmed $key]} {
+        error "scdoze: $name column $index at [um $x] has had its contacts set by [dict get $trimmed $key] already"
+    }
+    dict set trimmed $key "$name $index"
     lassign [strap $name] low high
     if {$args eq "none"} {
         set keep {}
@@ -367,5 +374,50 @@ proc scdoze::contacts {name index args} {
         box values [um [expr {$x - $contact_half}]] [um $y1] [um [expr {$x + $contact_half}]] [um $y2]
         erase $contact
         paint $diffusion
+    }
+}
+
+# Contacts of a column only in its row's contact band
+proc scdoze::band {name index} {
+    set type [dict get [info_of $name] type]
+    set middle [y [expr {$type eq "nmos" ? "n" : "p"}]]
+    contacts $name $index [expr {$middle - 0.08}] [expr {$middle + 0.08}]
+}
+
+# Metal1 from a column's contacts to its row's rail, VSS for NMOS and VDD
+# for PMOS. The strap reaches the far side of the contact band, or y.
+proc scdoze::rail {name index {y {}}} {
+    variable vss_rail
+    variable vdd_rail
+    set x [col $name $index]
+    if {[dict get [info_of $name] type] eq "nmos"} {
+        if {$y eq ""} {set y [expr {[scdoze::y n] + 0.08}]}
+        rect m1 [expr {$x - 0.13}] [lindex $vss_rail 1] [expr {$x + 0.13}] $y
+    } else {
+        if {$y eq ""} {set y [expr {[scdoze::y p] - 0.08}]}
+        rect m1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [lindex $vdd_rail 0]
+    }
+}
+
+# Metal1, 0.16 um wide, from a column's contacts to the height y
+proc scdoze::tie {name index y} {
+    set x [col $name $index]
+    set type [dict get [info_of $name] type]
+    set middle [y [expr {$type eq "nmos" ? "n" : "p"}]]
+    m1 $x $middle $x $y
+}
+
+# Gate poly of a device continued from its end to the height y, for a gate
+# contact or a poly bridge in the channel
+proc scdoze::extend {name y {finger 0}} {
+    set x [gate $name $finger]
+    set half [half_length $name]
+    lassign [poly_ends $name] low high
+    if {$y < $low} {
+        rect poly [expr {$x - $half}] $y [expr {$x + $half}] $low
+    } elseif {$y > $high} {
+        rect poly [expr {$x - $half}] $high [expr {$x + $half}] $y
+    } else {
+        error "scdoze: $name: [um $y] is on its gate already"
     }
 }

@@ -29,6 +29,7 @@ proc scdoze::export {directory source} {
     writeall force $cell
     gds nodatestamp yes
     gds write [file join $directory gds $cell.gds]
+    zero_dates [file join $directory gds $cell.gds]
 
     set lef [file join $directory lef $cell.lef]
     lef write $lef -nomaster
@@ -41,11 +42,59 @@ proc scdoze::export {directory source} {
     close $handle
 }
 
+# Magic stamps the time of writing into a GDS file as the modification date
+# of the library and of each structure, even under "gds nodatestamp yes".
+# Set every date of the BGNLIB and BGNSTR records to zero, so that a
+# rebuild gives the same bytes.
+proc scdoze::zero_dates {path} {
+    set handle [open $path rb]
+    set data [read $handle]
+    close $handle
+    set offset 0
+    set size [string length $data]
+    while {$offset + 4 <= $size} {
+        binary scan $data @${offset}Scu length type
+        set length [expr {$length & 0xffff}]
+        if {$length < 4} {
+            break
+        }
+        if {$type == 0x01 || $type == 0x05} {
+            if {$length != 28} {
+                error "scdoze: $path: a date record of $length bytes at $offset"
+            }
+            set data [string replace $data [expr {$offset + 4}] [expr {$offset + 27}] [binary format x24]]
+        }
+        incr offset $length
+    }
+    set handle [open $path wb]
+    puts -nonewline $handle $data
+    close $handle
+}
+
 proc scdoze::reset {} {
     variable cell {}
     variable work {}
     variable devices {}
     variable pins {}
+    variable ports {}
+    variable trimmed {}
+}
+
+# ":LINE" of the failing command in a layout source, from the error trace:
+# the line of the file's command plus the lines into the bodies around the
+# failing command (namespace eval, foreach, if), beyond any procedure.
+proc scdoze::source_line {trace} {
+    set line 0
+    foreach entry [split $trace \n] {
+        if {[regexp {\(procedure "[^"]*" line \d+\)} $entry]} {
+            set line 0
+        } elseif {[regexp {\((?:"[^"]*" (?:body|then script|else script|arm)|in namespace eval "[^"]*" script) line (\d+)\)} $entry -> inner]} {
+            incr line [expr {$inner - 1}]
+        } elseif {[regexp {\(file "[^"]*" line (\d+)\)} $entry -> outer]} {
+            return ":[expr {$line + $outer}]"
+        }
+    }
+    return ""
 }
 
 # Draw NAME from its layout source and export it under DIRECTORY.
@@ -56,10 +105,7 @@ proc scdoze::build {name source directory} {
         error "scdoze: $name has no layout source $source"
     }
     if {[catch {uplevel #0 [list source $source]} message]} {
-        set where ""
-        if {[regexp {\(file "[^"]*" line (\d+)\)} $::errorInfo -> line]} {
-            set where ":$line"
-        }
+        set where [source_line $::errorInfo]
         reset
         error "scdoze: $source$where: $message"
     }

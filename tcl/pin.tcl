@@ -1,5 +1,6 @@
 # Signal pins are Metal1 rectangles. They are labelled after the flatten, in
-# the order given, and the rails follow as VDD and VSS.
+# the order of scdoze::ports or else of the pin calls, and the rails follow
+# as VDD and VSS.
 proc scdoze::pin {name x1 y1 x2 y2 args} {
     variable cell
     variable pins
@@ -32,8 +33,23 @@ proc scdoze::pin {name x1 y1 x2 y2 args} {
     lappend pins [list $name [list $x1 $y1 $x2 $y2] $direction signal]
 }
 
+# The order of the signal ports, as in the schematic's .subckt line, if it
+# differs from the order of the pin calls
+proc scdoze::ports {names} {
+    variable ports
+    set ports $names
+}
+
 proc scdoze::label_pins {} {
     variable pins
+    variable ports
+    if {$ports ne ""} {
+        set named [lsort [lmap pin $pins {lindex $pin 0}]]
+        if {[lsort $ports] ne $named} {
+            error "scdoze: ports \"$ports\" are not the signal pins \"$named\""
+        }
+        set pins [lmap name $ports {lindex $pins [lsearch -index 0 -exact $pins $name]}]
+    }
     variable width
     variable vdd_rail
     variable vss_rail

@@ -17,12 +17,30 @@ namespace eval scdoze {
     variable nmos_zone {0.48 1.44}
     variable pmos_zone {2.06 3.30}
 
+    # Horizontal Metal1 tracks t3 to t7 at a 0.365 um pitch, so that a via
+    # pad (0.21 um) on one track keeps 0.18 um from a wire on the next.
+    # Source and drain contacts sit in one band per row, n for NMOS and p
+    # for PMOS. t6 lies 0.015 um under the pitch, 0.18 um over the via pads
+    # of t5 and under those of t7, and gate contacts below a 0.84 um PMOS
+    # sit on g6, 0.015 um lower still (Cnt.e). pt runs over the PMOS
+    # contacts 0.22 um under the VDD rail, the space that M1.e asks beside
+    # the rail over more than 1 um; a contact that pt passes over ends 0.18
+    # um under it, at 3.00 um. No such track is left under the NMOS
+    # contacts. A via on an NMOS contact sits on nv, its square pad flush
+    # with the top of the band. low and high are Metal2 tracks over the rails.
+    variable tracks {
+        nv 0.745  n 0.82  t3 1.16  t4 1.525  t5 1.89  g6 2.24  t6 2.255  t7 2.62  p 2.96  pt 3.26
+        low 0.205  high 3.575
+    }
+
     variable cell {}
     variable work {}
     variable sites 0
     variable width 0
     variable devices {}
     variable pins {}
+    variable ports {}
+    variable trimmed {}
 }
 
 # Microns to the 5 nm database grid, as text for Magic
@@ -45,6 +63,8 @@ proc scdoze::cell {name sites} {
     variable work
     variable devices
     variable pins
+    variable ports
+    variable trimmed
     variable width
     variable vss_rail
     variable vdd_rail
@@ -67,6 +87,8 @@ proc scdoze::cell {name sites} {
     set work ${name}_work
     set devices {}
     set pins {}
+    set ports {}
+    set trimmed {}
     set scdoze::sites $sites
     set width [expr {$sites * $site}]
 
@@ -93,4 +115,12 @@ proc scdoze::cell {name sites} {
         paint_box nsc $x [expr {$vdd_middle - 0.08}] [expr {$x + 0.16}] [expr {$vdd_middle + 0.08}]
     }
     return $name
+}
+
+proc scdoze::y {track} {
+    variable tracks
+    if {![dict exists $tracks $track]} {
+        error "scdoze: no track $track, only [dict keys $tracks]"
+    }
+    return [dict get $tracks $track]
 }

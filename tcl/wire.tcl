@@ -90,19 +90,33 @@ proc scdoze::pcont {x y {direction h}} {
     rect pc [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
 }
 
-# Via1 centred on x y. Magic cuts 0.19 um from a 0.20 um via1 square. Both
-# metals get 0.05 um end caps along the direction given (V1.c1, M2.c1).
-proc scdoze::via {x y {direction v}} {
-    switch -- $direction {
-        v {
-            rect m1 [expr {$x - 0.105}] [expr {$y - 0.145}] [expr {$x + 0.105}] [expr {$y + 0.145}]
-            rect m2 [expr {$x - 0.10}] [expr {$y - 0.145}] [expr {$x + 0.10}] [expr {$y + 0.145}]
+# Via1 centred on x y. Magic cuts 0.19 um from a 0.20 um via1 square. Each
+# metal gets its 0.05 um end caps along its own direction (V1.c1, M2.c1):
+# the default suits a horizontal Metal1 track and a vertical Metal2 drop.
+# A via that lands on a lone contact needs more Metal1 (M1.d, 0.09 um2):
+# square gives it 0.30 by 0.31 um, long 0.45 by 0.21 um.
+proc scdoze::via {x y {m1 h} {m2 v}} {
+    foreach {layer direction narrow} [list m1 $m1 0.105 m2 $m2 0.10] {
+        switch -- $direction {
+            h {rect $layer [expr {$x - 0.145}] [expr {$y - $narrow}] [expr {$x + 0.145}] [expr {$y + $narrow}]}
+            v {rect $layer [expr {$x - $narrow}] [expr {$y - 0.145}] [expr {$x + $narrow}] [expr {$y + 0.145}]}
+            square {rect $layer [expr {$x - 0.15}] [expr {$y - 0.155}] [expr {$x + 0.15}] [expr {$y + 0.155}]}
+            long {rect $layer [expr {$x - 0.225}] [expr {$y - $narrow}] [expr {$x + 0.225}] [expr {$y + $narrow}]}
+            default {error "scdoze: via pads are h, v, square or long, not \"$direction\""}
         }
-        h {
-            rect m1 [expr {$x - 0.145}] [expr {$y - 0.105}] [expr {$x + 0.145}] [expr {$y + 0.105}]
-            rect m2 [expr {$x - 0.145}] [expr {$y - 0.10}] [expr {$x + 0.145}] [expr {$y + 0.10}]
-        }
-        default {error "scdoze: via direction must be h or v, not \"$direction\""}
     }
     rect via1 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+}
+
+# Metal2 from one via to another along a straight line
+proc scdoze::drop {x y1 y2} {
+    via $x $y1
+    via $x $y2
+    m2 $x $y1 $x $y2
+}
+
+# Metal1 as wide as a contact's strap (0.26 um) from y1 to y2 at x, ending
+# exactly there, so that a contact meets a track without a notch (M1.b)
+proc scdoze::stem {x y1 y2} {
+    rect m1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
 }
