@@ -43,6 +43,7 @@ views: $(CELLS:%=build/lef/%.lef)
 
 unit:
 	tclsh benches/tests/all.tcl
+	tclsh tcl/tests/all.tcl
 
 test: all unit
 	signoff run $(CONFIG)

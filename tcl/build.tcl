@@ -1,7 +1,6 @@
-# magic -dnull -noconsole -rcfile KIT tcl/build.tcl, with SCDOZE_CELL set to
-# the cell and SCDOZE_BUILD to the output folder (default build)
-
 drc off
+
+# SCDOZE_CELL names the cell, SCDOZE_BUILD the output folder (default build).
 if {[catch {
     source [file join [file dirname [file normalize [info script]]] scdoze.tcl]
     if {![info exists env(SCDOZE_CELL)] || $env(SCDOZE_CELL) eq ""} {

@@ -1,5 +1,3 @@
-# Sourced inside Magic with the kit's magicrc loaded.
-
 namespace eval scdoze {
     variable library [file dirname [file normalize [info script]]]
 }

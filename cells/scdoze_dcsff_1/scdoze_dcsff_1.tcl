@@ -1,6 +1,6 @@
-# Layout of scdoze_dcsff_1 (cells/scdoze_dcsff_1/scdoze_dcsff_1.cdl), drawn by
-# the procedures in tcl/. Columns from left to right:
-#
+scdoze::cell scdoze_dcsff_1 27
+
+# COLUMNS
 #   A  0.95-1.46    data inverter MN0/MP0
 #   C  2.39-4.43    both change-sensing stacks on one diffusion:
 #                   P  dcs2 [MP5 D] a2 [MP4 qb] pc [MP2 qi] a1 [MP3 db] dcs1
@@ -12,18 +12,21 @@
 #   R  9.67-11.57   half that drives qi, the same order with qi and qb,
 #                   dcs2 and dcs1 exchanged
 #   O  11.57-12.08  output MP12/MN10
-#
+
 # The pSD that Magic draws around a PMOS reaches 0.18 um past its diffusion
 # and must keep 0.31 um from the pSD that a kit neighbour brings 0.07 um
 # into the cell (pSD.b), so P diffusion keeps 0.56 um from the sides.
-#
-# Track plan (tcl/row.tcl): t3 dcs1, qi in R; t4 D pin, qi from C to L, qb
-# in R; t5 db in C, qi in L, dcs2 in R; t6 qb in C, CLK from K to R; t7 qb
-# from C to L, qi in R; pt pc, k1, k2. Metal2: dcs2 on the high track over
-# VDD, sr on the low track over VSS, and short drops for dcs1, qb and qi.
-# qb and qi trade tracks between L and R through two Metal2 drops.
 
-scdoze::cell scdoze_dcsff_1 27
+# TRACKS
+#   t3    dcs1, qi in R
+#   t4    D pin, qi from C to L, qb in R
+#   t5    db in C, qi in L, dcs2 in R
+#   t6    qb in C, CLK from K to R
+#   t7    qb from C to L, qi in R
+#   pt    pc, k1, k2
+#   high  dcs2 (Metal2)
+#   low   sr (Metal2)
+# qb and qi trade tracks between L and R through two Metal2 drops.
 
 namespace eval scdoze::dcsff {
 namespace path ::scdoze
