@@ -1,0 +1,7 @@
+namespace eval scdoze {
+    variable library [file dirname [file normalize [info script]]]
+}
+
+foreach part {row device wire pin export} {
+    source [file join $scdoze::library $part.tcl]
+}
