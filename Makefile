@@ -8,7 +8,7 @@ CONFIG   := signoff/scdoze.toml
 JOBS     ?= $(shell nproc)
 KIT_FLOP := sg13g2_dfrbp_1
 
-.PHONY: all layout extract lib verilog views views-lib unit test clean
+.PHONY: all layout extract lib verilog views views-lef views-lib unit test clean
 .DELETE_ON_ERROR:
 
 all: layout extract lib verilog
@@ -42,8 +42,6 @@ verilog: lib
 		tclsh char/specify.tcl build/lib/scdoze_tt_1p20V_25C.lib $$cell cells/$$cell/$$cell.v build/verilog/$$cell.v || exit 1; \
 	done
 
-views: views-lib
-
 views-lib: lib verilog
 	mkdir -p lib
 	cp build/lib/*.lib lib/
@@ -51,7 +49,9 @@ views-lib: lib verilog
 
 # COMMITTED VIEWS
 
-views: $(CELLS:%=build/lef/%.lef)
+views: views-lef views-lib
+
+views-lef: $(CELLS:%=build/lef/%.lef)
 	mkdir -p lef
 	cp $^ lef/
 
