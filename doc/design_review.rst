@@ -117,3 +117,18 @@ dual change-sensing flip-flop has 24 transistors and no floating node.
        The circuit is revised with the flops bench.
      - Not built yet: flops bench, rows dcsff_hold and dcsff_clock_to_q. The figures here are from
        an exploratory ngspice bisection on the schematic that is not part of the repository.
+   * - 10
+     - On the extracted netlist the characteriser's CLK-to-Q runs at 0.33 to 1.26 ns of CLK slew
+       at tt failed to capture. At the edge the keeper of the armed sensing node (MN11 or MN12,
+       0.30/0.50 um) drains it, with the shared node pc behind it, while the slave is still
+       flipping, and a slow edge gives the keeper the time. Sweeps of the seven slews of the kit's
+       grid and three loads on the extracted netlist, with only the keeper length changed, failed
+       with 0.5 um, passed at tt and ss with 1.0 um, and still failed at ss, -40 C, at 1.26 and
+       2.5 ns. The schematic with 0.5 um keepers fails at -40 C as well.
+     - high
+     - The keepers are 0.30/1.00 um, which passes at tt and ss as the specification's corners
+       give them. A keeper that is off while its node is armed needs the inverse of the sensing
+       node, two more devices for each node, which the area goal does not leave room for in this
+       layout. The cold corner stays open.
+     - Our own row dcsff_clock_slew (bench slowclock, every slew of the grid at -40 and 125 C at
+       both corners), open in signoff/pending for -40 C.
