@@ -14,14 +14,14 @@ MP2 a1 qi pc VDD sg13_lv_pmos m=1 w=840.00n l=130.00n ng=1
 MP3 dcs1 db a1 VDD sg13_lv_pmos m=1 w=840.00n l=130.00n ng=1
 MN1 dcs1 qi VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
 MN2 dcs1 db VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
-MN11 dcs1 qb sr VSS sg13_lv_nmos m=1 w=300.00n l=500.00n ng=1
+MN11 dcs1 qb sr VSS sg13_lv_nmos m=1 w=300.00n l=1.000u ng=1
 
 * DCS-2, ARMED BY A FALLING D
 MP4 a2 qb pc VDD sg13_lv_pmos m=1 w=840.00n l=130.00n ng=1
 MP5 dcs2 D a2 VDD sg13_lv_pmos m=1 w=840.00n l=130.00n ng=1
 MN3 dcs2 qb VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
 MN4 dcs2 D VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
-MN12 dcs2 qi sr VSS sg13_lv_nmos m=1 w=300.00n l=500.00n ng=1
+MN12 dcs2 qi sr VSS sg13_lv_nmos m=1 w=300.00n l=1.000u ng=1
 
 * SLAVE SET AND RESET, SHARED CLOCK FOOT
 MN5 sr CLK VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1

@@ -1,4 +1,4 @@
-scdoze::cell scdoze_dcsff_1 27
+scdoze::cell scdoze_dcsff_1 28
 
 # COLUMNS
 #   A  0.95-1.46    data inverter MN0/MP0
@@ -6,12 +6,14 @@ scdoze::cell scdoze_dcsff_1 27
 #                   P  dcs2 [MP5 D] a2 [MP4 qb] pc [MP2 qi] a1 [MP3 db] dcs1
 #                   N  VSS [MN4 D] dcs2 [MN3 qb] VSS [MN1 qi] dcs1 [MN2 db] VSS
 #   K  5.27-5.78    clock stage MP1/MN5
-#   L  6.31-8.21    half that drives qb:
+#   L  6.29-8.69    half that drives qb:
 #                   P  k1 [MP8 CLK] qb [MP7 dcs1] k1 [MP6 qi] VDD
 #                   N  dcs1 [MN11 qb] sr [MN6 dcs1] qb [MN8 qi] VSS
-#   R  9.67-11.57   half that drives qi, the same order with qi and qb,
+#   R  9.65-12.05   half that drives qi, the same order with qi and qb,
 #                   dcs2 and dcs1 exchanged
-#   O  11.57-12.08  output MP12/MN10
+#   O  12.05-12.56  output MP12/MN10
+# With 1 um keepers L starts at site 16, where MN11 keeps exactly 0.21 um
+# (Act.b) from MN5, and R at site 23, where MN12 clears MN8.
 
 # The pSD that Magic draws around a PMOS reaches 0.18 um past its diffusion
 # and must keep 0.31 um from the pSD that a kit neighbour brings 0.07 um
@@ -20,13 +22,14 @@ scdoze::cell scdoze_dcsff_1 27
 # TRACKS
 #   t3    dcs1, qi in R
 #   t4    D pin, qi from C to L, qb in R
-#   t5    db in C, qi in L, dcs2 in R
+#   t5    db in C, qi from K over MN12, dcs2 in R
 #   t6    qb in C, CLK from K to R
 #   t7    qb from C to L, qi in R
 #   pt    pc, k1, k2
 #   high  dcs2 (Metal2)
 #   low   sr (Metal2)
-# qb and qi trade tracks between L and R through two Metal2 drops.
+# qb drops to t4 between L and R. qi rises to t7 over the MN12 gate, where
+# dcs2 comes down from high on its own drop to reach t5.
 
 namespace eval scdoze::dcsff {
 namespace path ::scdoze
@@ -48,18 +51,18 @@ nmos MN5 -w 0.74 -site 11
 pmos MP1 -w 0.84 -over MN5
 
 # MP8 and MP11 sit low enough that pt passes over the drain they share.
-pmos MP7 -w 1.0 -site 15
+pmos MP7 -w 1.0 -site 16
 pmos MP8 -w 0.42 -before MP7 -bottom 2.77
 nmos MN6 -w 0.74 -under MP7
-nmos MN11 -w 0.30 -l 0.5 -before MN6 -bottom 0.67
+nmos MN11 -w 0.30 -l 1.0 -before MN6 -bottom 0.67
 pmos MP6 -w 1.0 -after MP7
 nmos MN8 -w 0.42 -after MN6 -under MP6 -bottom 0.55
 
 # MN12 sits low for a gate contact on t3.
-pmos MP10 -w 1.0 -site 22
+pmos MP10 -w 1.0 -site 23
 pmos MP11 -w 0.42 -before MP10 -bottom 2.77
 nmos MN7 -w 0.74 -under MP10
-nmos MN12 -w 0.30 -l 0.5 -before MN7 -bottom 0.64
+nmos MN12 -w 0.30 -l 1.0 -before MN7 -bottom 0.64
 pmos MP9 -w 1.0 -after MP10
 nmos MN9 -w 0.42 -after MN7 -under MP9 -bottom 0.55
 pmos MP12 -w 1.12 -after MP9
@@ -119,14 +122,19 @@ m1 [col MN0 1] [y n] [col MN0 1] [y p]
 m1 [col MN0 1] [y t5] [gate MN2] [y t5]
 pcont [gate MN2] [y t5]
 
-# dcs2: both drains rise on Metal2 to the high track, which runs to R.
+# dcs2: both drains rise on Metal2 to the high track, which runs to R. It
+# comes down to the MN12 drain, and to t5 for the MN7/MP10 gate right of
+# the qi drop.
+set swap_qi [expr {[col MN12 0] + 0.455}]
+set drop_dcs2 [expr {$swap_qi + 0.5}]
 via [col MP5 0] [y p] square
 via [col MN4 1] [y nv] square
-m2 [col MP5 0] [y p] [col MP5 0] [y high] [col MN12 0] [y high] [col MN12 0] [y nv]
+m2 [col MP5 0] [y p] [col MP5 0] [y high] $drop_dcs2 [y high] $drop_dcs2 [y t5]
 m2 [col MN4 1] [y nv] [col MN4 1] [y high]
+m2 [col MN12 0] [y high] [col MN12 0] [y nv]
 via [col MN12 0] [y nv] square
-via [col MN12 0] [y t5]
-m1 [col MN12 0] [y t5] [gate MN7] [y t5]
+via $drop_dcs2 [y t5]
+m1 $drop_dcs2 [y t5] [gate MN7] [y t5]
 pcont [gate MN7] [y t5]
 
 # pc: the join of MP4 and MP2 to MP1, on pt.
@@ -167,13 +175,12 @@ pcont [gate MN9] [y t4]
 poly [gate MN9] [y t4] [gate MN10] [y t4]
 
 # qi: the MN1/MP2 gate on t4, up to t5 beyond K, over L to the MN8/MP6
-# gate, up to t7 for R and its drains, where Metal2 takes it down to t3
-# for the N drain and MN12.
+# gate and under the dcs2 Metal2 at MN12, up to t7 for R and its drains,
+# where Metal2 takes it down to t3 for the N drain and MN12.
 set jog_k [expr {([col MN5 1] + [col MN11 0]) / 2.0}]
 pcont [gate MN1] [y t4]
 m1 [gate MN1] [y t4] $jog_k [y t4] $jog_k [y t5] [gate MN8] [y t5]
 pcont [gate MN8] [y t5]
-set swap_qi [expr {[col MN12 0] - 0.505}]
 m1 [gate MN8] [y t5] $swap_qi [y t5]
 drop $swap_qi [y t5] [y t7]
 m1 $swap_qi [y t7] [col MN9 0] [y t7]
