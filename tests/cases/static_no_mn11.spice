@@ -20,7 +20,7 @@ XMP4 a2 qb pc VDD sg13_lv_pmos m=1 w=840.00n l=130.00n ng=1
 XMP5 dcs2 D a2 VDD sg13_lv_pmos m=1 w=840.00n l=130.00n ng=1
 XMN3 dcs2 qb VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
 XMN4 dcs2 D VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
-XMN12 dcs2 qi sr VSS sg13_lv_nmos m=1 w=300.00n l=500.00n ng=1
+XMN12 dcs2 qi sr VSS sg13_lv_nmos m=1 w=300.00n l=1.000u ng=1
 
 * SLAVE SET AND RESET, SHARED CLOCK FOOT
 XMN5 sr CLK VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1

@@ -14,7 +14,7 @@ XMP2 a1 qi pc VDD sg13_lv_pmos m=1 w=840.00n l=130.00n ng=1
 XMP3 dcs1 db a1 VDD sg13_lv_pmos m=1 w=840.00n l=130.00n ng=1
 XMN1 dcs1 qi VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
 XMN2 dcs1 db VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
-XMN11 dcs1 qb sr VSS sg13_lv_nmos m=1 w=300.00n l=500.00n ng=1
+XMN11 dcs1 qb sr VSS sg13_lv_nmos m=1 w=300.00n l=1.000u ng=1
 
 * DCS-2, ARMED BY A FALLING D
 XMP4 a2 qb pc VDD sg13_lv_pmos m=1 w=840.00n l=130.00n ng=1
