@@ -1,70 +1,88 @@
-* scdoze_dcsff_1 capturing a 1 and then a 0 on CLK edges of every slew of the kit's grid
+* scdoze_dcsff_1 capturing a 0, a 1 and a 0 on CLK edges of every slew of the kit's grid
+* CLK rises at 1, 21 and 41 ns and falls at 11 and 31 ns. Each edge is a straight ramp whose
+* 20 to 80 percent time is the slew, so the full ramp is the slew over 0.6 and at most 4.2 ns,
+* within the 10 ns phases. D rises at 16 ns and falls at 36 ns, 5 ns after a falling edge starts
+* and 5 ns before the next rising edge starts, so no CLK ramp overlaps a D change.
 VVDD VDD 0 {vdd}
 VVSS VSS 0 0
-VD d 0 PWL(0 0 2n 0 2.05n {vdd} 14n {vdd} 14.05n 0)
+VD d 0 PWL(0 0 16n 0 16.05n {vdd} 36n {vdd} 36.05n 0)
 
 * SLEW 0.0186 NS, 20 TO 80 PERCENT
-VC0 c0 0 PWL(0.0000n 0 0.5000n 0 0.5310n {vdd} 3.0000n {vdd} 3.0310n 0 8.0000n 0 8.0310n {vdd} 12.0000n {vdd} 12.0310n 0 20.0000n 0 20.0310n {vdd})
+.param ramp0 = {0.0186n / 0.6}
+VC0 c0 0 PWL(0 0 1n 0 {1n + ramp0} {vdd} 11n {vdd} {11n + ramp0} 0 21n 0 {21n + ramp0} {vdd} 31n {vdd} {31n + ramp0} 0 41n 0 {41n + ramp0} {vdd})
 X0 q0 c0 d VDD VSS scdoze_dcsff_1
 CQ0 q0 0 1f
 
 * SLEW 0.0966 NS, 20 TO 80 PERCENT
-VC1 c1 0 PWL(0.0000n 0 0.5000n 0 0.6610n {vdd} 3.0000n {vdd} 3.1610n 0 8.0000n 0 8.1610n {vdd} 12.0000n {vdd} 12.1610n 0 20.0000n 0 20.1610n {vdd})
+.param ramp1 = {0.0966n / 0.6}
+VC1 c1 0 PWL(0 0 1n 0 {1n + ramp1} {vdd} 11n {vdd} {11n + ramp1} 0 21n 0 {21n + ramp1} {vdd} 31n {vdd} {31n + ramp1} 0 41n 0 {41n + ramp1} {vdd})
 X1 q1 c1 d VDD VSS scdoze_dcsff_1
 CQ1 q1 0 1f
 
 * SLEW 0.174 NS, 20 TO 80 PERCENT
-VC2 c2 0 PWL(0.0000n 0 0.5000n 0 0.7900n {vdd} 3.0000n {vdd} 3.2900n 0 8.0000n 0 8.2900n {vdd} 12.0000n {vdd} 12.2900n 0 20.0000n 0 20.2900n {vdd})
+.param ramp2 = {0.174n / 0.6}
+VC2 c2 0 PWL(0 0 1n 0 {1n + ramp2} {vdd} 11n {vdd} {11n + ramp2} 0 21n 0 {21n + ramp2} {vdd} 31n {vdd} {31n + ramp2} 0 41n 0 {41n + ramp2} {vdd})
 X2 q2 c2 d VDD VSS scdoze_dcsff_1
 CQ2 q2 0 1f
 
 * SLEW 0.3294 NS, 20 TO 80 PERCENT
-VC3 c3 0 PWL(0.0000n 0 0.5000n 0 1.0490n {vdd} 3.0000n {vdd} 3.5490n 0 8.0000n 0 8.5490n {vdd} 12.0000n {vdd} 12.5490n 0 20.0000n 0 20.5490n {vdd})
+.param ramp3 = {0.3294n / 0.6}
+VC3 c3 0 PWL(0 0 1n 0 {1n + ramp3} {vdd} 11n {vdd} {11n + ramp3} 0 21n 0 {21n + ramp3} {vdd} 31n {vdd} {31n + ramp3} 0 41n 0 {41n + ramp3} {vdd})
 X3 q3 c3 d VDD VSS scdoze_dcsff_1
 CQ3 q3 0 1f
 
 * SLEW 0.6408 NS, 20 TO 80 PERCENT
-VC4 c4 0 PWL(0.0000n 0 0.5000n 0 1.5680n {vdd} 3.0000n {vdd} 4.0680n 0 8.0000n 0 9.0680n {vdd} 12.0000n {vdd} 13.0680n 0 20.0000n 0 21.0680n {vdd})
+.param ramp4 = {0.6408n / 0.6}
+VC4 c4 0 PWL(0 0 1n 0 {1n + ramp4} {vdd} 11n {vdd} {11n + ramp4} 0 21n 0 {21n + ramp4} {vdd} 31n {vdd} {31n + ramp4} 0 41n 0 {41n + ramp4} {vdd})
 X4 q4 c4 d VDD VSS scdoze_dcsff_1
 CQ4 q4 0 1f
 
 * SLEW 1.263 NS, 20 TO 80 PERCENT
-VC5 c5 0 PWL(0.0000n 0 0.5000n 0 2.6050n {vdd} 3.0000n {vdd} 5.1050n 0 8.0000n 0 10.1050n {vdd} 12.0000n {vdd} 14.1050n 0 20.0000n 0 22.1050n {vdd})
+.param ramp5 = {1.263n / 0.6}
+VC5 c5 0 PWL(0 0 1n 0 {1n + ramp5} {vdd} 11n {vdd} {11n + ramp5} 0 21n 0 {21n + ramp5} {vdd} 31n {vdd} {31n + ramp5} 0 41n 0 {41n + ramp5} {vdd})
 X5 q5 c5 d VDD VSS scdoze_dcsff_1
 CQ5 q5 0 1f
 
 * SLEW 2.5074 NS, 20 TO 80 PERCENT
-VC6 c6 0 PWL(0.0000n 0 0.5000n 0 4.6790n {vdd} 3.0000n {vdd} 7.1790n 0 8.0000n 0 12.1790n {vdd} 12.0000n {vdd} 16.1790n 0 20.0000n 0 24.1790n {vdd})
+.param ramp6 = {2.5074n / 0.6}
+VC6 c6 0 PWL(0 0 1n 0 {1n + ramp6} {vdd} 11n {vdd} {11n + ramp6} 0 21n 0 {21n + ramp6} {vdd} 31n {vdd} {31n + ramp6} 0 41n 0 {41n + ramp6} {vdd})
 X6 q6 c6 d VDD VSS scdoze_dcsff_1
 CQ6 q6 0 1f
 
-.tran 5p 28n
+.tran 5p 55n
 .control
 set num_threads=1
 run
-meas tran supply find v(VDD) at=27n
+meas tran supply find v(VDD) at=54n
 let ok = 1
-meas tran one0 find v(q0) at=12.0310n
-meas tran zero0 find v(q0) at=27n
-let ok = ok and (one0 gt 0.9 * supply) and (zero0 lt 0.1 * supply)
-meas tran one1 find v(q1) at=12.1610n
-meas tran zero1 find v(q1) at=27n
-let ok = ok and (one1 gt 0.9 * supply) and (zero1 lt 0.1 * supply)
-meas tran one2 find v(q2) at=12.2900n
-meas tran zero2 find v(q2) at=27n
-let ok = ok and (one2 gt 0.9 * supply) and (zero2 lt 0.1 * supply)
-meas tran one3 find v(q3) at=12.5490n
-meas tran zero3 find v(q3) at=27n
-let ok = ok and (one3 gt 0.9 * supply) and (zero3 lt 0.1 * supply)
-meas tran one4 find v(q4) at=13.0680n
-meas tran zero4 find v(q4) at=27n
-let ok = ok and (one4 gt 0.9 * supply) and (zero4 lt 0.1 * supply)
-meas tran one5 find v(q5) at=14.1050n
-meas tran zero5 find v(q5) at=27n
-let ok = ok and (one5 gt 0.9 * supply) and (zero5 lt 0.1 * supply)
-meas tran one6 find v(q6) at=16.1790n
-meas tran zero6 find v(q6) at=27n
-let ok = ok and (one6 gt 0.9 * supply) and (zero6 lt 0.1 * supply)
+meas tran zero_a0 find v(q0) at=10n
+meas tran one_b0 find v(q0) at=30n
+meas tran zero_c0 find v(q0) at=54n
+let ok = ok and (zero_a0 lt 0.1 * supply) and (one_b0 gt 0.9 * supply) and (zero_c0 lt 0.1 * supply)
+meas tran zero_a1 find v(q1) at=10n
+meas tran one_b1 find v(q1) at=30n
+meas tran zero_c1 find v(q1) at=54n
+let ok = ok and (zero_a1 lt 0.1 * supply) and (one_b1 gt 0.9 * supply) and (zero_c1 lt 0.1 * supply)
+meas tran zero_a2 find v(q2) at=10n
+meas tran one_b2 find v(q2) at=30n
+meas tran zero_c2 find v(q2) at=54n
+let ok = ok and (zero_a2 lt 0.1 * supply) and (one_b2 gt 0.9 * supply) and (zero_c2 lt 0.1 * supply)
+meas tran zero_a3 find v(q3) at=10n
+meas tran one_b3 find v(q3) at=30n
+meas tran zero_c3 find v(q3) at=54n
+let ok = ok and (zero_a3 lt 0.1 * supply) and (one_b3 gt 0.9 * supply) and (zero_c3 lt 0.1 * supply)
+meas tran zero_a4 find v(q4) at=10n
+meas tran one_b4 find v(q4) at=30n
+meas tran zero_c4 find v(q4) at=54n
+let ok = ok and (zero_a4 lt 0.1 * supply) and (one_b4 gt 0.9 * supply) and (zero_c4 lt 0.1 * supply)
+meas tran zero_a5 find v(q5) at=10n
+meas tran one_b5 find v(q5) at=30n
+meas tran zero_c5 find v(q5) at=54n
+let ok = ok and (zero_a5 lt 0.1 * supply) and (one_b5 gt 0.9 * supply) and (zero_c5 lt 0.1 * supply)
+meas tran zero_a6 find v(q6) at=10n
+meas tran one_b6 find v(q6) at=30n
+meas tran zero_c6 find v(q6) at=54n
+let ok = ok and (zero_a6 lt 0.1 * supply) and (one_b6 gt 0.9 * supply) and (zero_c6 lt 0.1 * supply)
 echo "dcsff_capture_ok = $&ok"
 .endc
 .end

@@ -53,5 +53,9 @@ char/tests holds the characteriser's unit tests (`tclsh char/tests/all.tcl`). A 
 | char/ | the characteriser and its tests |
 | lib/ | Liberty at the typical and slow corners, written by the characteriser |
 | lef/ | LEF abstracts, written by Magic |
-| benches/ | ngspice benches of the specification's rows |
-| signoff/ | the sign-off configuration, the locked specification and the pending list |
+| tcl/ | the layout procedures (namespace scdoze), the cell builder tcl/build.tcl that Magic runs, and their tests in tcl/tests |
+| benches/ | ngspice benches of the specification's rows and our own, the probes behind the cell notes, and their tests in benches/tests |
+| tests/cases/ | netlists and inputs that our tests run on; tests/known_misses lists the cases that fail and do not fail CI |
+| doc/ | a note per cell, and the project's design review table |
+| .ci/run | CI: installs Tcl and tcllib where missing, checks the tools, runs `make test` |
+| signoff/ | the sign-off configuration, the project's copy of the locked specification and the pending list |
