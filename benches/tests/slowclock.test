@@ -1,7 +1,7 @@
 package require tcltest 2.5
 namespace import tcltest::*
 
-# the bench cannot tell a missed first edge from a flop that powers up at 0; kept as a known miss
+# Cases listed in tests/known_misses carry the knownMiss constraint; all.tcl runs them apart.
 testConstraint knownMiss 0
 configure {*}$argv
 
@@ -105,7 +105,7 @@ proc misses {name} {
         if {[regexp {^zero_[ac]\d$} $key] && $value >= 0.1 * $supply} {
             lappend missed $key
         }
-        if {[regexp {^one_b\d$} $key] && $value <= 0.9 * $supply} {
+        if {[regexp {^one_[pb]\d$} $key] && $value <= 0.9 * $supply} {
             lappend missed $key
         }
     }
@@ -122,7 +122,7 @@ test ideal {an ideal flop captures every value at every slew} -body {
 test high_past {Q high at 0.89 of the supply is not a 1} -body {
     lassign [bench high_past slow_high_past.spice] status figures
     list $status $figures [misses high_past]
-} -result {0 {{dcsff_capture_ok = 0}} {one_b0 one_b1 one_b2 one_b3 one_b4 one_b5 one_b6}}
+} -result {0 {{dcsff_capture_ok = 0}} {one_p0 one_b0 one_p1 one_b1 one_p2 one_b2 one_p3 one_b3 one_p4 one_b4 one_p5 one_b5 one_p6 one_b6}}
 
 test high_inside {Q high at 0.91 of the supply is a 1} -body {
     bench high_inside slow_high_inside.spice
@@ -139,21 +139,22 @@ test low_inside {Q low at 0.09 of the supply is a 0} -body {
 
 # MISSED EDGES
 
-test slowest_edge {a flop that takes no edge with a full ramp over 3 ns fails on the 2.51 ns copy alone} -body {
+test slowest_edge {a flop that takes no edge with a full ramp over 3 ns fails on the 2.51 ns copy alone, whose Q stays at the 1 it powers up with} -body {
     lassign [bench slowest_edge slow_slew_limit.spice] status figures
     list $status $figures [misses slowest_edge]
-} -result {0 {{dcsff_capture_ok = 0}} one_b6}
+} -result {0 {{dcsff_capture_ok = 0}} {zero_a6 zero_c6}}
 
-test first_preset {a flop that powers up at 1 and takes no first edge fails the first check} -body {
+test first_preset {a flop that keeps Q at 1 through the edge at 21 ns fails the check before the edge at 41 ns} -body {
     lassign [bench first_preset slow_first_preset.spice] status figures
     list $status $figures [misses first_preset]
 } -result {0 {{dcsff_capture_ok = 0}} {zero_a0 zero_a1 zero_a2 zero_a3 zero_a4 zero_a5 zero_a6}}
 
-test first_from_zero {a flop that powers up at 0 and takes no first edge fails} -constraints knownMiss -body {
-    bench first_from_zero slow_first_zero.spice
-} -result {0 {{dcsff_capture_ok = 0}}}
+test first_from_zero {a flop that powers up at 0 and takes no first edge fails the check before the edge at 21 ns} -body {
+    lassign [bench first_from_zero slow_first_zero.spice] status figures
+    list $status $figures [misses first_from_zero]
+} -result {0 {{dcsff_capture_ok = 0}} {one_p0 one_p1 one_p2 one_p3 one_p4 one_p5 one_p6}}
 
-test last_edge {a flop that takes no edge after 40 ns fails the last check} -body {
+test last_edge {a flop that takes no edge after 60 ns fails the last check} -body {
     lassign [bench last_edge slow_last.spice] status figures
     list $status $figures [misses last_edge]
 } -result {0 {{dcsff_capture_ok = 0}} {zero_c0 zero_c1 zero_c2 zero_c3 zero_c4 zero_c5 zero_c6}}

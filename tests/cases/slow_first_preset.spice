@@ -1,12 +1,12 @@
-* Slow-clock bench case: the ideal flop with its slave held at the supply until 15 ns, so Q powers up
-* at 1 and the first edge is not taken
+* Slow-clock bench case: the ideal flop with its slave held at the supply until 35 ns, so Q stays at 1
+* and the edge at 21 ns, the first that must store a 0, is not taken
 .subckt scdoze_dcsff_1 Q CLK D VDD VSS
 B1 low VSS V = 1 - V(CLK, VSS) / V(VDD, VSS)
 B2 high VSS V = V(CLK, VSS) / V(VDD, VSS)
 S1 D master low VSS pass
 C1 master VSS 10f
 B3 buffer VSS V = V(master, VSS)
-V1 ready VSS PWL(0 0 15n 0 15.01n 1)
+V1 ready VSS PWL(0 0 35n 0 35.01n 1)
 B5 preset VSS V = 1 - V(ready, VSS)
 S2 buffer middle high VSS pass
 S3 middle slave ready VSS pass

@@ -1,5 +1,5 @@
-* Slow-clock bench case: the ideal flop with its slave shut until 15 ns, so Q powers up at 0 and
-* the first edge is not taken
+* Slow-clock bench case: the ideal flop with its slave shut and held at VSS until 15 ns, so Q powers up at 0 and
+* the edge at 1 ns, which must store a 1, is not taken
 .subckt scdoze_dcsff_1 Q CLK D VDD VSS
 B1 low VSS V = 1 - V(CLK, VSS) / V(VDD, VSS)
 B2 high VSS V = V(CLK, VSS) / V(VDD, VSS)
@@ -7,8 +7,10 @@ S1 D master low VSS pass
 C1 master VSS 10f
 B3 buffer VSS V = V(master, VSS)
 V1 ready VSS PWL(0 0 15n 0 15.01n 1)
+B5 preset VSS V = 1 - V(ready, VSS)
 S2 buffer middle high VSS pass
 S3 middle slave ready VSS pass
+S4 slave VSS preset VSS pass
 C2 slave VSS 10f
 B4 Q VSS V = V(slave, VSS)
 .model pass sw vt=0.5 vh=0 ron=1k roff=1e12

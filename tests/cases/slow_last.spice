@@ -1,11 +1,11 @@
-* Slow-clock bench case: the ideal flop with its slave shut from 40 ns, so the last edge is not taken
+* Slow-clock bench case: the ideal flop with its slave shut from 60 ns, so the last edge, at 61 ns, is not taken
 .subckt scdoze_dcsff_1 Q CLK D VDD VSS
 B1 low VSS V = 1 - V(CLK, VSS) / V(VDD, VSS)
 B2 high VSS V = V(CLK, VSS) / V(VDD, VSS)
 S1 D master low VSS pass
 C1 master VSS 10f
 B3 buffer VSS V = V(master, VSS)
-V1 ready VSS PWL(0 1 40n 1 40.01n 0)
+V1 ready VSS PWL(0 1 60n 1 60.01n 0)
 S2 buffer middle high VSS pass
 S3 middle slave ready VSS pass
 C2 slave VSS 10f
