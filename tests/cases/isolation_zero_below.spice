@@ -1,0 +1,5 @@
+* Isolation bench case: an ideal clamp whose X sits at 9 % of VDDAO with A at 0, and 1 uA from VDDAO to VSS
+.subckt scdoze_iso0_1 A ISO X VDD VDDAO VSS
+B1 X VSS V = abs(V(A)) < 0.01 * V(VDDAO) ? 0.09 * V(VDDAO) : (V(A) > V(VDDAO) / 2 && V(ISO) < V(VDDAO) / 2 ? V(VDDAO) : 0)
+R1 VDDAO VSS 1.2meg
+.ends
