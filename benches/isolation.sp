@@ -32,7 +32,7 @@ let i_zero = -i(VAO1)
 let i_half = -i(VAO2)
 let i_full = -i(VAO3)
 print supply x_zero x_half x_full i_zero i_half i_full
-let ok = (x_zero lt 0.1 * supply) and (x_half lt 0.1 * supply) and (x_full lt 0.1 * supply)
+let ok = (abs(x_zero) lt 0.1 * supply) and (abs(x_half) lt 0.1 * supply) and (abs(x_full) lt 0.1 * supply)
 let ratio = i_half / i_zero
 echo "iso0_clamp_ok = $&ok"
 echo "iso0_float_ratio = $&ratio"

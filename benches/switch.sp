@@ -31,7 +31,7 @@ meas tran on_vdd find v(v1) at=59n
 meas tran off_current find i(VZ2) at=59n
 let half = 0.5 * supply
 let high = 0.9 * supply
-meas tran wake trig v(s3) val=$&half fall=1 targ v(v3) val=$&high rise=1
+meas tran wake trig v(s3) val=$&half fall=1 targ v(v3) val=$&high rise=1 td=2n
 meas tran inrush max i(VM3) from=2n to=59n
 let drop = 100 * (supply - on_vdd) / supply
 let ratio = off_current / 100u

@@ -7,142 +7,12 @@ set deck [file join $root benches isolation.sp]
 set cases [file join $root tests cases]
 set cdl [file join $root cells scdoze_iso0_1 scdoze_iso0_1.cdl]
 set runs [file join $root build tests isolation]
+source [file join $root benches tests deck.tcl]
 set names {iso0_clamp_ok iso0_float_ratio}
 file delete -force $runs
 cd $root
 
 # HELPERS
-
-# The lines signoff puts in place of a deck's title line, without models for
-# the ideal cases.
-proc header {corner temp vdd} {
-    global env
-    set lines {}
-    if {$corner ne ""} {
-        lappend lines ".lib [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOSlv.lib] mos_$corner"
-    }
-    lappend lines ".option seed=1" ".temp $temp" ".param vdd=$vdd"
-    return $lines
-}
-
-# Runs a deck with its title line replaced by the given lines.
-# Returns the run's directory and ngspice's exit status.
-proc simulate {name path lines} {
-    global runs env
-    if {![info exists env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
-    }
-    if {[auto_execok ngspice] eq ""} {
-        error "ngspice is not on the path"
-    }
-    set dir [file join $runs $name]
-    file mkdir $dir
-
-    set handle [open $path]
-    set body [lrange [split [read $handle] \n] 1 end]
-    close $handle
-    set handle [open [file join $dir run.sp] w]
-    puts $handle [join [list "* isolation bench test, $name" {*}$lines {*}$body] \n]
-    close $handle
-
-    file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $dir
-    set env(PDK) ihp-sg13g2
-    set here [pwd]
-    cd $dir
-    set status [catch {exec ngspice -b run.sp >& ngspice.log}]
-    cd $here
-    return [list $dir $status]
-}
-
-# Runs the bench as signoff does, on a case or on a netlist elsewhere.
-# Returns the exit status and the figure lines, or the reason for a failure.
-proc bench {name netlist {corner ""} {temp 25} {vdd 1.2}} {
-    global deck cases names
-    set lines [header $corner $temp $vdd]
-    lappend lines ".include [file join $cases $netlist]"
-    lassign [simulate $name $deck $lines] dir status
-    return [figures $dir $status $names]
-}
-
-proc log_lines {dir} {
-    set handle [open [file join $dir ngspice.log]]
-    set lines [split [read $handle] \n]
-    close $handle
-    return $lines
-}
-
-# Every figure must be printed once, as a number. An error line, a failed
-# measure or an ngspice exit status voids the run.
-proc figures {dir status names} {
-    set lines [log_lines $dir]
-    set errors [lsearch -all -inline -regexp -nocase $lines \
-        {^\s*(error|fatal)|failed!|aborted|timestep too small|parameters for subcircuit}]
-    if {$status} {
-        return [list 1 "ngspice exited with an error: [string trim [lindex $errors 0]]"]
-    }
-    if {[llength $errors]} {
-        return [list 1 "ngspice: [string trim [lindex $errors 0]]"]
-    }
-    set found {}
-    foreach name $names {
-        set matches [lsearch -all -inline -regexp $lines "^$name ="]
-        if {[llength $matches] != 1} {
-            return [list 1 "$name is printed [llength $matches] times"]
-        }
-        set value [string trim [string range [lindex $matches 0] [string length "$name ="] end]]
-        if {![string is double -strict $value]} {
-            return [list 1 "$name is not a number: '$value'"]
-        }
-        lappend found "$name = $value"
-    }
-    return [list 0 $found]
-}
-
-# Every "name = value" line of a run's log.
-proc printed {name} {
-    global runs
-    set values {}
-    foreach line [log_lines [file join $runs $name]] {
-        if {[regexp {^(\w+)\s*=\s*(\S*)} $line -> key value]} {
-            dict set values $key $value
-        }
-    }
-    return $values
-}
-
-proc near {run name expected tolerance} {
-    set value [dict get [printed $run] $name]
-    if {abs($value - $expected) <= $tolerance} {
-        return "$name ok"
-    }
-    return "$name = $value, not within $tolerance of $expected"
-}
-
-proc side {run name limit} {
-    set value [dict get [printed $run] $name]
-    if {$value > $limit} {
-        return "$name above $limit"
-    }
-    if {$value < $limit} {
-        return "$name below $limit"
-    }
-    return "$name at $limit"
-}
-
-# The schematic with X lines for the kit's device subcircuits.
-proc schematic {dir} {
-    global cdl
-    set handle [open $cdl]
-    set lines [split [read $handle] \n]
-    close $handle
-    set out [lmap line $lines {expr {[string match M* $line] ? "X$line" : $line}}]
-    file mkdir $dir
-    set path [file join $dir cell.spice]
-    set handle [open $path w]
-    puts $handle [join $out \n]
-    close $handle
-    return $path
-}
 
 
 # IDEAL CLAMPS

@@ -6,93 +6,13 @@ set root [file normalize [file join [file dirname [info script]] .. ..]]
 set deck [file join $root benches static_high.sp]
 set cases [file join $root tests cases]
 set runs [file join $root build tests static]
+set names {dcsff_sense_high_mv dcsff_static_held}
+source [file join $root benches tests deck.tcl]
 file delete -force $runs
 cd $root
 source [file join $root benches probes dcsff.tcl]
 
 # HELPERS
-
-# Runs the deck as signoff does: its title line gives way to a header with
-# the models (none for the ideal cases), seed, temperature and supply, and
-# the netlist is included ahead of the deck's body.
-# Returns the exit status and the figure lines, or the reason for a failure.
-proc bench {name netlist {corner ""}} {
-    global deck cases runs env
-    if {![info exists env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
-    }
-    if {[auto_execok ngspice] eq ""} {
-        error "ngspice is not on the path"
-    }
-    set dir [file join $runs $name]
-    file mkdir $dir
-
-    set lines [list "* static bench test, $name"]
-    if {$corner ne ""} {
-        lappend lines ".lib [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOSlv.lib] mos_$corner"
-    }
-    lappend lines ".option seed=1" ".temp 25" ".param vdd=1.2" ".include [file join $cases $netlist]"
-    set handle [open $deck]
-    lappend lines {*}[lrange [split [read $handle] \n] 1 end]
-    close $handle
-    set handle [open [file join $dir run.sp] w]
-    puts $handle [join $lines \n]
-    close $handle
-
-    file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $dir
-    set env(PDK) ihp-sg13g2
-    set here [pwd]
-    cd $dir
-    set status [catch {exec ngspice -b run.sp >& ngspice.log}]
-    cd $here
-    return [figures $dir $status]
-}
-
-proc log_lines {dir} {
-    set handle [open [file join $dir ngspice.log]]
-    set lines [split [read $handle] \n]
-    close $handle
-    return $lines
-}
-
-# Every figure must be printed once, as a number. An error line, a failed
-# measure or an ngspice exit status voids the run.
-proc figures {dir status} {
-    set lines [log_lines $dir]
-    set errors [lsearch -all -inline -regexp -nocase $lines \
-        {^\s*(error|fatal)|failed!|aborted|timestep too small}]
-    if {$status} {
-        return [list 1 "ngspice exited with an error: [string trim [lindex $errors 0]]"]
-    }
-    if {[llength $errors]} {
-        return [list 1 "ngspice: [string trim [lindex $errors 0]]"]
-    }
-    set found {}
-    foreach name {dcsff_sense_high_mv dcsff_static_held} {
-        set matches [lsearch -all -inline -regexp $lines "^$name ="]
-        if {[llength $matches] != 1} {
-            return [list 1 "$name is printed [llength $matches] times"]
-        }
-        set value [string trim [string range [lindex $matches 0] [string length "$name ="] end]]
-        if {![string is double -strict $value]} {
-            return [list 1 "$name is not a number: '$value'"]
-        }
-        lappend found "$name = $value"
-    }
-    return [list 0 $found]
-}
-
-# Every "name = value" line of a run's log, measures and figures alike.
-proc printed {name} {
-    global runs
-    set values {}
-    foreach line [log_lines [file join $runs $name]] {
-        if {[regexp {^(\w+)\s*=\s*(\S*)} $line -> key value]} {
-            dict set values $key $value
-        }
-    }
-    return $values
-}
 
 # The sensing node whose maximum the figure is, within the rounding of the
 # printed figure, provided that node is the higher of the two.
