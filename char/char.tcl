@@ -71,6 +71,26 @@ proc char::area {path cell} {
 
 # The pool tasks of one cell at one corner, by part.
 proc char::tasks {context parts} {
+    if {[dict get $context cell kind] eq "flop"} {
+        return [flop_tasks $context $parts]
+    }
+    return [logic_tasks $context $parts]
+}
+
+# The figures of one cell at one corner from the pool's results.
+proc char::figures {context results area} {
+    if {[dict get $context cell kind] eq "flop"} {
+        return [flop_figures $context $results $area]
+    }
+    return [logic_figures $context $results $area]
+}
+
+# A key part of the input levels, such as 01 for A at 0 and ISO at 1.
+proc char::code {levels} {
+    join [dict values $levels] ""
+}
+
+proc char::flop_tasks {context parts} {
     set cell [dict get $context cell]
     set clock [dict get $cell clock]
     set data [dict get $cell data]
@@ -125,8 +145,7 @@ proc char::tasks {context parts} {
     return $tasks
 }
 
-# The figures of one cell at one corner from the pool's results.
-proc char::figures {context results area} {
+proc char::flop_figures {context results area} {
     set cell [dict get $context cell]
     set clock [dict get $cell clock]
     set data [dict get $cell data]
@@ -203,6 +222,99 @@ proc char::figures {context results area} {
     return $figures
 }
 
+# A combinational cell has no constraints or pulse widths, so those parts
+# give it no task.
+proc char::logic_tasks {context parts} {
+    set cell [dict get $context cell]
+    set inputs [dict get $cell inputs]
+    set prefix "[dict get $context name]/[dict get $context corner name]"
+    set tasks {}
+    if {"leakage" in $parts} {
+        foreach levels [cells::states $inputs] {
+            lappend tasks $prefix/leakage_[code $levels] [list measure::logic_leakage $context $levels]
+        }
+    }
+    if {"capacitance" in $parts} {
+        foreach pin $inputs {
+            foreach side [cells::states [lsearch -all -inline -not -exact $inputs $pin]] {
+                lappend tasks $prefix/capacitance_${pin}_[code $side] [list measure::input_charge $context $pin $side]
+            }
+        }
+    }
+    if {"delays" in $parts} {
+        foreach arc [cells::arcs $cell] {
+            lassign $arc input output
+            foreach slew $liberty::slews {
+                foreach load $liberty::loads {
+                    lappend tasks $prefix/delay_${input}_${output}_${slew}_$load \
+                        [list measure::arc_delays $context $input $output $slew $load]
+                }
+            }
+        }
+    }
+    return $tasks
+}
+
+# Leakage by input state, capacitance and passive energy by input, and
+# delays by output and input: {sense S rise rows fall rows}.
+proc char::logic_figures {context results area} {
+    set cell [dict get $context cell]
+    set inputs [dict get $cell inputs]
+    set prefix "[dict get $context name]/[dict get $context corner name]"
+    set figures [dict create area $area leakage {}]
+    foreach levels [cells::states $inputs] {
+        set key $prefix/leakage_[code $levels]
+        if {[dict exists $results $key]} {
+            dict lappend figures leakage [list $levels [dict get $results $key]]
+        }
+    }
+    foreach pin $inputs {
+        set capacitance {rise {} fall {}}
+        set energies {}
+        set others [lsearch -all -inline -not -exact $inputs $pin]
+        foreach side [cells::states $others] {
+            set key $prefix/capacitance_${pin}_[code $side]
+            if {![dict exists $results $key]} {
+                continue
+            }
+            set result [dict get $results $key]
+            foreach edge {rise fall} {
+                dict lappend capacitance $edge [lindex [dict get $result $edge] 0]
+            }
+            # Internal energy of an input is stated where no output moves.
+            if {[cells::levels $cell [dict merge $side [list $pin 0]]] eq [cells::levels $cell [dict merge $side [list $pin 1]]]} {
+                lappend energies [list $side [lindex [dict get $result rise] 1] [lindex [dict get $result fall] 1]]
+            }
+        }
+        if {[llength [dict get $capacitance rise]]} {
+            dict set figures capacitance $pin $capacitance
+        }
+        if {[llength $energies]} {
+            dict set figures energy $pin $energies
+        }
+    }
+    foreach arc [cells::arcs $cell] {
+        lassign $arc input output sense
+        if {![dict exists $results $prefix/delay_${input}_${output}_[lindex $liberty::slews 0]_[lindex $liberty::loads 0]]} {
+            continue
+        }
+        set tables [dict create sense $sense]
+        foreach edge {rise fall} {
+            set rows {}
+            foreach slew $liberty::slews {
+                set row {}
+                foreach load $liberty::loads {
+                    lappend row [dict get $results $prefix/delay_${input}_${output}_${slew}_$load $edge]
+                }
+                lappend rows $row
+            }
+            dict set tables $edge $rows
+        }
+        dict set figures delays $output $input $tables
+    }
+    return $figures
+}
+
 proc char::main {arguments} {
     global env
     set options [options $arguments]
@@ -240,16 +352,18 @@ proc char::main {arguments} {
         set library [corners::library $corner]
         set cells {}
         set sources {}
+        set supplies {}
         foreach entry $contexts {
             lassign $entry context area
             if {[dict get $context corner name] ne [dict get $corner name]} {
                 continue
             }
             set figures [figures $context $results $area]
-            lappend cells [liberty::flop [dict get $context name] [dict get $context cell] $figures]
+            lappend cells [liberty::cell [dict get $context name] [dict get $context cell] $figures]
             lappend sources [dict get $context netlist]
+            lappend supplies {*}[liberty::supplies [dict get $context cell]]
         }
-        set text [liberty::library $library $corner [join $sources ", "] $cells]
+        set text [liberty::library $library $corner [join $sources ", "] $cells $supplies]
         set path [file join [dict get $options -out] $library.lib]
         set channel [open $path.part w]
         puts -nonewline $channel $text

@@ -28,17 +28,61 @@ proc measure::settle {context load} {
     return $time
 }
 
-# A deck of the cell driven by the edges given. waves maps clock and data to
+# The input pins that a deck drives.
+proc measure::inputs {context} {
+    set cell [dict get $context cell]
+    if {[dict get $cell kind] eq "flop"} {
+        return [list [dict get $cell clock] [dict get $cell data]]
+    }
+    return [dict get $cell inputs]
+}
+
+# The DC supplies of a deck and their levels (0 or 1): the power pin, the
+# rails and a switch's switched supply, with held overriding.
+#
+# The switched supply (VDD of the header) is held by a source at vdd, or at
+# 0 V where held says so. A source settles at once, where a large capacitor
+# or a resistor to VSS would put the switched domain's charge or a standing
+# current into the cell's figures, and those belong to the switch bench. At
+# vdd the header has no drain-source voltage, so in delay and capacitance
+# runs the source takes only the coupling of the header's gate. signoff's
+# arcs check holds VDD at vdd too.
+proc measure::supplies {context held} {
+    set cell [dict get $context cell]
+    set levels [dict create [dict get $cell power] 1]
+    if {[dict exists $cell rails]} {
+        foreach pin [dict get $cell rails] {
+            dict set levels $pin 1
+        }
+    }
+    if {[dict exists $cell switched]} {
+        dict set levels [lindex [dict get $cell switched] 0] 1
+    }
+    dict for {pin level} $held {
+        if {![dict exists $levels $pin]} {
+            error "$pin is no supply of [dict get $context name]"
+        }
+        dict set levels $pin $level
+    }
+    return $levels
+}
+
+# A deck of the cell driven by the edges given. waves maps each input to
 # {start_level {{time slew} ...}}. Ties and supplies are held by DC sources.
-proc measure::deck {context title waves loads control} {
+proc measure::deck {context title waves loads control {held {}}} {
     set cell [dict get $context cell]
     set vdd [dict get $context vdd]
-    set sources [dict create [dict get $cell power] $vdd [dict get $cell ground] 0]
-    dict for {pin level} [dict get $cell ties] {
+    set sources {}
+    dict for {pin level} [supplies $context $held] {
         dict set sources $pin [expr {$level ? $vdd : 0}]
     }
-    foreach role {clock data} {
-        set pin [dict get $cell $role]
+    dict set sources [dict get $cell ground] 0
+    if {[dict exists $cell ties]} {
+        dict for {pin level} [dict get $cell ties] {
+            dict set sources $pin [expr {$level ? $vdd : 0}]
+        }
+    }
+    foreach pin [inputs $context] {
         if {![dict exists $waves $pin]} {
             error "deck $title has no wave for $pin"
         }
@@ -289,19 +333,29 @@ proc measure::leakage {context clock_level data_level stored} {
 # The power at gmin 1e-15 from the two operating points' figures, with every
 # output at the level of the stored value.
 proc measure::static_power {context title figures stored} {
+    set levels {}
+    foreach pin [dict keys [outputs $context]] {
+        dict set levels $pin [shows $context $pin $stored]
+    }
+    return [settled_power $context $title $figures $levels]
+}
+
+# The power at gmin 1e-15 from the two operating points' figures, with each
+# output at its level (0 or 1) in both.
+proc measure::settled_power {context title figures levels} {
     set vdd [dict get $context vdd]
     if {![dict exists $figures watts] || [llength [dict get $figures watts]] != 2} {
         error "$title: ngspice did not give the power of two operating points"
     }
-    foreach pin [dict keys [outputs $context]] {
-        set want [expr {[shows $context $pin $stored] * $vdd}]
+    dict for {pin level} $levels {
+        set want [expr {$level * $vdd}]
         set name level_[spice::node $pin]
         if {![dict exists $figures $name] || [llength [dict get $figures $name]] != 2} {
             error "$title: ngspice did not give the level of $pin at two operating points"
         }
-        foreach level [dict get $figures $name] {
-            if {abs($level - $want) > 0.1 * $vdd} {
-                error "$title: the operating point has $pin at $level V, not $want V"
+        foreach found [dict get $figures $name] {
+            if {abs($found - $want) > 0.1 * $vdd} {
+                error "$title: the operating point has $pin at $found V, not $want V"
             }
         }
     }
@@ -603,4 +657,201 @@ proc measure::pulse {context level slew} {
     set reference [reference [pulse_trial $context $level $slew "" [expr {$ramp + 4e-9}]] $what]
     set trial [list measure::pulse_trial $context $level $slew $reference]
     return [bisect $trial 1e-12 [expr {$ramp + 2e-9}] $steps $what]
+}
+
+# COMBINATIONAL CELLS
+
+# The arc from an input to an output: {input output sense side}.
+proc measure::arc {context input output} {
+    foreach arc [cells::arcs [dict get $context cell]] {
+        if {[lindex $arc 0] eq $input && [lindex $arc 1] eq $output} {
+            return $arc
+        }
+    }
+    error "[dict get $context name] has no arc from $input to $output"
+}
+
+# Measures of the energy that each supply gives over a window, and of its
+# current at the window's end.
+proc measure::supply_measures {context tag from to held} {
+    set control {}
+    dict for {pin level} [supplies $context $held] {
+        if {$level} {
+            set node [spice::node $pin]
+            lappend control [format "meas tran w%s_%s integ i(v%s) from=%.9g to=%.9g" $tag $node $node $from $to]
+            lappend control [format "meas tran c%s_%s find i(v%s) at=%.9g" $tag $node $node $to]
+        }
+    }
+    return $control
+}
+
+proc measure::supply_names {context tag held} {
+    set names {}
+    dict for {pin level} [supplies $context $held] {
+        if {$level} {
+            lappend names w${tag}_[spice::node $pin] c${tag}_[spice::node $pin]
+        }
+    }
+    return $names
+}
+
+# Energy that the supplies gave over a window, less their standing current.
+proc measure::supply_energy {context values tag window held} {
+    set vdd [dict get $context vdd]
+    set joules 0.0
+    dict for {pin level} [supplies $context $held] {
+        if {$level} {
+            set node [spice::node $pin]
+            set joules [expr {$joules - $vdd * ([dict get $values w${tag}_$node] - [dict get $values c${tag}_$node] * $window)}]
+        }
+    }
+    return $joules
+}
+
+# Delay, slew and internal energy of an arc at one input slew and load. The
+# input rises and then falls, with the other inputs at the state that lets it
+# through.
+proc measure::arc_delays {context input output slew load} {
+    lassign [arc $context $input $output] - - sense side
+    set vdd [dict get $context vdd]
+    set ramp [spice::ramp $slew]
+    set wait [settle $context $load]
+    set first [expr {1e-9 + $ramp / 2}]
+    set second [expr {$first + $ramp + $wait}]
+    set stop [expr {$second + $ramp / 2 + $wait}]
+    set waves [dict create $input [list 0 [list [list $first $slew] [list $second $slew]]]]
+    dict for {pin level} $side {
+        dict set waves $pin [list $level {}]
+    }
+    set positive [expr {$sense eq "positive_unate"}]
+    set node [spice::node $output]
+    set control [list [tran $stop]]
+    set names {}
+    foreach {mark share} {50 0.5 20 0.2 80 0.8} {
+        set volts [expr {$share * $vdd}]
+        foreach {tag time} [list a $first b $second] {
+            set direction [expr {($tag eq "a") == $positive ? "rise" : "fall"}]
+            lappend control [format "meas tran %s_%s%s when v(%s)=%.6g %s=1 td=%.6g" \
+                $node $tag $mark $node $volts $direction [expr {$time - $ramp / 2}]]
+            lappend names ${node}_$tag$mark
+        }
+    }
+    foreach {tag time} [list s0 [expr {$first - $ramp / 2}] s1 [expr {$second - $ramp / 2}] s2 [expr {$stop - 1e-12}]] {
+        lappend control [format "meas tran %s_%s find v(%s) at=%.6g" $node $tag $node $time]
+        lappend names ${node}_$tag
+    }
+    set windows [list a [expr {$first - $ramp / 2 - 10e-12}] [expr {$second - $ramp / 2 - 10e-12}] \
+        b [expr {$second - $ramp / 2 - 10e-12}] [expr {$stop - 1e-12}]]
+    foreach {tag from to} $windows {
+        lappend control {*}[supply_measures $context $tag $from $to {}]
+        lappend names {*}[supply_names $context $tag {}]
+    }
+    set title "$input to $output at slew $slew load $load"
+    set text [pool::simulate [deck $context $title $waves [all_loads $context $load] $control]]
+    set values [spice::results $text $names]
+    set energies {}
+    foreach {tag from to} $windows {
+        dict set energies $tag [supply_energy $context $values $tag [expr {$to - $from}] {}]
+    }
+    return [arc_figures $context $output $sense $values $first $second $energies $load]
+}
+
+# {rise {delay transition energy} fall {...}} of an output from an arc's
+# measures. The output must stand within 10% of its rail before each input
+# edge and at the end. The energy of an edge is what the supplies gave, less
+# the load's CV2 where the output rose.
+proc measure::arc_figures {context output sense values first second energies load} {
+    set vdd [dict get $context vdd]
+    set positive [expr {$sense eq "positive_unate"}]
+    set node [spice::node $output]
+    foreach {tag high} [list s0 [expr {!$positive}] s1 $positive s2 [expr {!$positive}]] {
+        set level [dict get $values ${node}_$tag]
+        set want [expr {$high * $vdd}]
+        if {abs($level - $want) > 0.1 * $vdd} {
+            error "$output is at $level V where it should stand at $want V ($tag): it did not settle"
+        }
+    }
+    set result {}
+    foreach {tag time} [list a $first b $second] {
+        set rising [expr {($tag eq "a") == $positive}]
+        set edge [expr {$rising ? "rise" : "fall"}]
+        set delay [expr {[dict get $values ${node}_${tag}50] - $time}]
+        set transition [expr {abs([dict get $values ${node}_${tag}80] - [dict get $values ${node}_${tag}20])}]
+        if {$delay <= 0 || $transition <= 0} {
+            error "$output $edge: delay $delay s and transition $transition s, where both must be above 0"
+        }
+        set internal [expr {[dict get $energies $tag] - $rising * $load * $vdd * $vdd}]
+        dict set result $edge [list $delay $transition $internal]
+    }
+    return $result
+}
+
+# Charge over swing and supply energy of an input's rise and fall, with the
+# other inputs at the levels of side: {rise {farads joules} fall {...}}.
+proc measure::input_charge {context pin side} {
+    variable quick
+    variable light
+    set vdd [dict get $context vdd]
+    set ramp [spice::ramp $quick]
+    set window [expr {$ramp + 3e-9}]
+    set waves [dict create $pin [list 0 [list [list 3e-9 $quick] [list 7e-9 $quick]]]]
+    dict for {other level} $side {
+        dict set waves $other [list $level {}]
+    }
+    set node [spice::node $pin]
+    set control [list [tran [expr {7e-9 + $window}]]]
+    set names {}
+    foreach {tag time} {a 3e-9 b 7e-9} {
+        set from [expr {$time - $ramp / 2 - 10e-12}]
+        set to [expr {$from + $window}]
+        lappend control [format "meas tran q%s integ i(v%s) from=%.6g to=%.6g" $tag $node $from $to]
+        lappend control [format "meas tran i%s find i(v%s) at=%.6g" $tag $node $to]
+        lappend control {*}[supply_measures $context $tag $from $to {}]
+        lappend names q$tag i$tag {*}[supply_names $context $tag {}]
+    }
+    set title "capacitance of $pin at [liberty::when $side]"
+    set text [pool::simulate [deck $context $title $waves [all_loads $context $light] $control]]
+    set values [spice::results $text $names]
+    set result {}
+    dict for {edge farads} [charges $values 0 $window $vdd] {
+        set tag [expr {$edge eq "rise" ? "a" : "b"}]
+        dict set result $edge [list $farads [supply_energy $context $values $tag $window {}]]
+    }
+    return $result
+}
+
+# Static power from every source with the inputs at levels, from two
+# operating points as for the flop.
+proc measure::logic_leakage {context levels} {
+    variable light
+    set cell [dict get $context cell]
+    set vdd [dict get $context vdd]
+    set held {}
+    # An off switch leaks into its switched supply held at 0 V, as in deep
+    # standby.
+    if {[dict exists $cell switched]} {
+        lassign [dict get $cell switched] pin function
+        if {[cells::evaluate $function $levels]} {
+            dict set held $pin 0
+        }
+    }
+    set watch {}
+    set statics {}
+    dict for {pin level} [dict merge [supplies $context $held] $levels] {
+        if {$level} {
+            lappend watch [format "(%.6g) * i(v%s)" $vdd [spice::node $pin]]
+        }
+    }
+    dict for {pin level} $levels {
+        dict set statics $pin [list $level {}]
+    }
+    set prints [list "let watts = -([join $watch { + }])" "print watts"]
+    foreach pin [dict keys [outputs $context]] {
+        lappend prints "let level_[spice::node $pin] = v([spice::node $pin])" "print level_[spice::node $pin]"
+    }
+    set title "leakage at [liberty::when $levels]"
+    set control [list op {*}$prints "option gmin=1e-15" op {*}$prints]
+    set text [pool::simulate [deck $context $title $statics [all_loads $context $light] $control $held]]
+    spice::check $text
+    return [settled_power $context $title [figures $text] [cells::levels $cell $levels]]
 }

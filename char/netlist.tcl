@@ -108,3 +108,28 @@ proc netlist::from_cdl {text} {
     }
     return [join $lines \n]
 }
+
+proc netlist::main {arguments} {
+    if {[llength $arguments] != 2} {
+        error "usage: tclsh char/netlist.tcl CDL OUT"
+    }
+    lassign $arguments cdl out
+    if {![file readable $cdl]} {
+        error "cannot read $cdl"
+    }
+    set channel [open $cdl]
+    set text [from_cdl [read $channel]]
+    close $channel
+    file mkdir [file dirname $out]
+    set channel [open $out.part w]
+    puts $channel $text
+    close $channel
+    file rename -force $out.part $out
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {netlist::main $argv} message]} {
+        puts stderr "netlist: $message"
+        exit 1
+    }
+}

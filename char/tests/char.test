@@ -1,13 +1,18 @@
 source [file join [file dirname [info script]] setup.tcl]
+source [file join $root char char.tcl]
+source [file join $root char libread.tcl]
 
-# The characteriser run as make runs it, on the schematic of scdoze_dcsff_1,
-# with leakage and capacitance only.
+# The characteriser run as make runs it, by default on scdoze_dcsff_1.
 proc characterise {netlist out args} {
+    characterise_cells $netlist $out {scdoze_dcsff_1} {*}$args
+}
+
+proc characterise_cells {netlist out cells args} {
     set script [file join $::root char char.tcl]
     set here [pwd]
     cd $::root
     set status [catch {exec [info nameofexecutable] $script -config signoff/scdoze.toml -netlist $netlist \
-        -lef [file join $::cases {{cell}.lef}] -out $out -runs [file join $out runs] -jobs 2 {*}$args scdoze_dcsff_1 2>@1} output]
+        -lef [file join $::cases {{cell}.lef}] -out $out -runs [file join $out runs] -jobs 2 {*}$args {*}$cells 2>@1} output]
     cd $here
     return [list $status $output]
 }
@@ -58,6 +63,131 @@ test main-4 {a netlist that ngspice refuses fails every task, and writes no Libe
 } -body {
     lassign [characterise $netlist $out -parts leakage] status output
     list $status [string match "*char: * of 16 tasks failed*ngspice failed: *nokit_nmos*" $output] [llength [glob -nocomplain -directory $out *.lib]]
+} -cleanup {
+    removeFile refused.spice
+    removeDirectory char_out
+} -result {1 1 0}
+
+# THE CLAMP AND THE HEADER
+
+proc schematic {name} {
+    set channel [open [file join $::root cells $name $name.cdl]]
+    set path [makeFile [netlist::from_cdl [read $channel]] $name.spice]
+    close $channel
+    return $path
+}
+
+proc attribute {group name} {
+    if {![dict exists $group attributes $name]} {
+        return ""
+    }
+    libread::attribute $group $name
+}
+
+# Whether each pin of a cell names the supplies given.
+proc related {cell power ground} {
+    set found 1
+    foreach pin [libread::children $cell pin] {
+        if {[attribute $pin related_power_pin] ne $power || [attribute $pin related_ground_pin] ne $ground} {
+            set found 0
+        }
+    }
+    return $found
+}
+
+proc arc_sense {cell output input} {
+    attribute [libread::timing [libread::child $cell pin $output] $input combinational] timing_sense
+}
+
+proc leakages {cell} {
+    set found {}
+    foreach group [libread::children $cell leakage_power] {
+        dict set found [attribute $group when] [attribute $group value]
+    }
+    return $found
+}
+
+# The clamp and the header at tt only, on a grid of two slews and two loads,
+# so that the run takes seconds.
+test main-5 {the clamp and the header get their Liberty attributes, tables and leakage} -constraints ngspice -setup {
+    schematic scdoze_iso0_1
+    schematic scdoze_hdrsw_1
+    set out [makeDirectory logic_out]
+    set grids [list $liberty::slews $liberty::loads]
+    set liberty::slews {0.0186e-9 0.6408e-9}
+    set liberty::loads {0.001e-12 0.108e-12}
+    set here [pwd]
+    cd $root
+} -body {
+    char::main [list -config [file join $cases corners tt_only.toml] -netlist [file join [temporaryDirectory] {{cell}.spice}] \
+        -lef [file join $cases {{cell}.lef}] -out $out -runs [file join $out runs] -jobs 2 scdoze_iso0_1 scdoze_hdrsw_1]
+    set channel [open [file join $out scdoze_tt_1p20V_25C.lib]]
+    set library [libread::parse [read $channel]]
+    close $channel
+    set clamp [libread::child $library cell scdoze_iso0_1]
+    set header [libread::child $library cell scdoze_hdrsw_1]
+    set clamp_leakage [leakages $clamp]
+    set header_leakage [leakages $header]
+    set switched [libread::child $header pg_pin VDD]
+    list [attribute $clamp area] [attribute $clamp is_isolation_cell] \
+        [attribute [libread::child $clamp pin ISO] isolation_cell_enable_pin] \
+        [attribute [libread::child $clamp pin A] isolation_cell_data_pin] \
+        [attribute [libread::child $clamp pg_pin VDDAO] pg_type] [attribute [libread::child $clamp pg_pin VSS] pg_type] \
+        [related $clamp VDDAO VSS] [attribute [libread::child $clamp pin X] function] \
+        [arc_sense $clamp X A] [arc_sense $clamp X ISO] \
+        [llength [libread::children [libread::child $clamp pin X] internal_power]] \
+        [expr {[attribute [libread::child $clamp pin A] capacitance] > 0 && [attribute [libread::child $clamp pin ISO] capacitance] > 0}] \
+        [lsort [dict keys $clamp_leakage]] [expr {[attribute $clamp cell_leakage_power] > 0}] \
+        [attribute $header switch_cell_type] [attribute [libread::child $header pin SLEEP] switch_pin] \
+        [attribute [libread::child $header pin SLEEP_OUT] function] [related $header VDDAO VSS] \
+        [attribute [libread::child $header pg_pin VDDAO] direction] \
+        [lmap key {pg_type direction switch_function pg_function} {attribute $switched $key}] \
+        [arc_sense $header SLEEP_OUT SLEEP] [expr {[attribute [libread::child $header pin SLEEP] capacitance] > 0}] \
+        [expr {[dict get $header_leakage SLEEP] > [dict get $header_leakage !SLEEP]}] \
+        [llength [libread::values [libread::child [libread::timing [libread::child $header pin SLEEP_OUT] SLEEP combinational] cell_rise]]]
+} -cleanup {
+    cd $here
+    lassign $grids liberty::slews liberty::loads
+    removeFile scdoze_iso0_1.spice
+    removeFile scdoze_hdrsw_1.spice
+    removeDirectory logic_out
+} -result {14.5152 true true true primary_power primary_ground 1 (A&!ISO) positive_unate negative_unate 2 1 {!A&!ISO !A&ISO A&!ISO A&ISO} 1 coarse_grain true SLEEP 1 input {internal_power output SLEEP VDDAO} positive_unate 1 1 2}
+
+test main-6 {a clamp netlist whose ports miss VDDAO fails, and writes no Liberty} -setup {
+    set out [makeDirectory char_out]
+} -body {
+    lassign [characterise_cells [file join $cases iso_no_vddao.spice] $out scdoze_iso0_1] status output
+    list $status [string match "*char: scdoze_iso0_1: char/cells.tcl names VDDAO, which is no port of the netlist*" $output] \
+        [llength [glob -nocomplain -directory $out *.lib]]
+} -cleanup {
+    removeDirectory char_out
+} -result {1 1 0}
+
+test main-7 {a garbled header netlist fails with the line, and writes no Liberty} -setup {
+    set out [makeDirectory char_out]
+} -body {
+    lassign [characterise_cells [file join $cases hdrsw_garbled.spice] $out scdoze_hdrsw_1] status output
+    list $status [string match "*hdrsw_garbled.spice:3: unparsed line: SLEEP_OUT sb VDDAO VDDAO*" $output] \
+        [llength [glob -nocomplain -directory $out *.lib]]
+} -cleanup {
+    removeDirectory char_out
+} -result {1 1 0}
+
+test main-8 {a missing netlist of the header fails with its name, and writes no Liberty} -setup {
+    set out [makeDirectory char_out]
+} -body {
+    lassign [characterise_cells [file join $cases absent_{cell}.spice] $out scdoze_hdrsw_1] status output
+    list $status [string match "*char: no netlist *absent_scdoze_hdrsw_1.spice*" $output] [llength [glob -nocomplain -directory $out *.lib]]
+} -cleanup {
+    removeDirectory char_out
+} -result {1 1 0}
+
+test main-9 {a header netlist that ngspice refuses fails every task, and writes no Liberty} -constraints ngspice -setup {
+    set out [makeDirectory char_out]
+    set netlist [makeFile ".subckt scdoze_hdrsw_1 SLEEP SLEEP_OUT VDD VDDAO VSS\nX0 SLEEP_OUT SLEEP VSS VSS nokit_nmos w=1u l=0.13u\n.ends\n" refused.spice]
+} -body {
+    lassign [characterise_cells $netlist $out scdoze_hdrsw_1 -parts leakage] status output
+    list $status [string match "*char: * of 4 tasks failed*ngspice failed: *nokit_nmos*" $output] [llength [glob -nocomplain -directory $out *.lib]]
 } -cleanup {
     removeFile refused.spice
     removeDirectory char_out

@@ -250,6 +250,94 @@ test nodesets-4 {a missing file fails} {
     fails {measure::nodesets $cases/absent.txt} "ngspice wrote no node voltages to *absent.txt"
 } ok
 
+# COMBINATIONAL CELLS
+
+proc logic_context {name} {
+    set corner [dict create name tt process tt vdd 1.2 temp 25 lib lib/x_tt_1p20V_25C.lib]
+    set ports [expr {$name eq "scdoze_iso0_1" ? {A ISO X VDD VDDAO VSS} : {SLEEP SLEEP_OUT VDD VDDAO VSS}}]
+    return [measure::context $name [cells::check $name $ports] $ports none.spice $corner]
+}
+
+set clamp [logic_context scdoze_iso0_1]
+set header [logic_context scdoze_hdrsw_1]
+
+test supplies-1 {the power pin and the rail at vdd, the switched supply too} {
+    list [measure::supplies $clamp {}] [measure::supplies $header {}] [measure::supplies $header {VDD 0}]
+} {{VDDAO 1 VDD 1} {VDDAO 1 VDD 1} {VDDAO 1 VDD 0}}
+
+test supplies-2 {holding a pin that is no supply fails} {
+    fails {measure::supplies $header {SLEEP 0}} "SLEEP is no supply of scdoze_hdrsw_1"
+} ok
+
+test supply-energy-1 {the energy of every supply at vdd, less standing current} {
+    set values {wa_vddao -2e-15 ca_vddao -1e-7 wa_vdd 1e-16 ca_vdd 0}
+    format %.4g [measure::supply_energy $header $values a 2e-9 {}]
+} 2.04e-15
+
+test supply-energy-2 {a supply held at 0 V gives no energy} {
+    format %.4g [measure::supply_energy $header {wa_vddao -2e-15 ca_vddao 0} a 2e-9 {VDD 0}]
+} 2.4e-15
+
+proc arc_values {args} {
+    set values {x_s0 0.01 x_s1 1.19 x_s2 0.02 x_a50 1.1e-9 x_a20 1.05e-9 x_a80 1.12e-9 x_b50 5.2e-9 x_b80 5.1e-9 x_b20 5.25e-9}
+    return [dict merge $values $args]
+}
+
+test arc-figures-1 {a positive arc rises first, and the rise's energy is less the load's CV2} {
+    set figures [measure::arc_figures $clamp X positive_unate [arc_values] 1e-9 5e-9 {a 30e-15 b 5e-15} 10e-15]
+    lmap {edge both} $figures {list $edge {*}[lmap value $both {format %.3g $value}]}
+} {{rise 1e-10 7e-11 1.56e-14} {fall 2e-10 1.5e-10 5e-15}}
+
+test arc-figures-2 {a negative arc falls first} {
+    set values {x_s0 1.2 x_s1 0 x_s2 1.2 x_a50 1.2e-9 x_a80 1.1e-9 x_a20 1.3e-9 x_b50 5.1e-9 x_b20 5.05e-9 x_b80 5.12e-9}
+    set figures [measure::arc_figures $clamp X negative_unate $values 1e-9 5e-9 {a 5e-15 b 30e-15} 10e-15]
+    list [dict keys $figures] [format %.3g [lindex [dict get $figures rise] 2]] [format %.3g [lindex [dict get $figures fall] 0]]
+} {{fall rise} 1.56e-14 2e-10}
+
+test arc-figures-3 {an output just past 10% of the swing from its rail before an edge fails} {
+    fails {measure::arc_figures $clamp X positive_unate [arc_values x_s1 1.0799] 1e-9 5e-9 {a 0 b 0} 1e-15} "X is at 1.0799 V where it should stand at 1.2 V (s1): it did not settle"
+} ok
+
+test arc-figures-4 {an output just inside 10% of the swing passes} {
+    dict keys [measure::arc_figures $clamp X positive_unate [arc_values x_s1 1.0801] 1e-9 5e-9 {a 0 b 0} 1e-15]
+} {rise fall}
+
+test arc-figures-5 {a crossing before the input edge fails} {
+    fails {measure::arc_figures $clamp X positive_unate [arc_values x_b50 4.9e-9] 1e-9 5e-9 {a 0 b 0} 1e-15} "X fall: delay * s and transition * s, where both must be above 0"
+} ok
+
+test arc-1 {an arc that the cell does not have fails} {
+    fails {measure::arc $clamp X A} "scdoze_iso0_1 has no arc from X to A"
+} ok
+
+# The deck that a leakage state writes, caught before it runs.
+proc leakage_deck {context levels} {
+    rename pool::simulate saved_simulate
+    proc pool::simulate {deck} {
+        set ::captured $deck
+        error "captured"
+    }
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) $::cases/kit
+    catch {measure::logic_leakage $context $levels}
+    set ::env(PDK_ROOT) $saved
+    rename pool::simulate {}
+    rename saved_simulate pool::simulate
+    return $::captured
+}
+
+test logic-leakage-1 {the off header leaks into VDD held at 0 V, the on header into VDD at vdd} {
+    set off [leakage_deck $header {SLEEP 1}]
+    set on [leakage_deck $header {SLEEP 0}]
+    list [regexp -line {^vvdd vdd 0 0$} $off] [regexp -line {^vvdd vdd 0 1.2$} $on] \
+        [regexp -line {^let watts = -\(\(1.2\) \* i\(vvddao\) \+ \(1.2\) \* i\(vsleep\)\)$} $off] \
+        [regexp -line {^let watts = -\(\(1.2\) \* i\(vvddao\) \+ \(1.2\) \* i\(vvdd\)\)$} $on]
+} {1 1 1 1}
+
+test logic-leakage-2 {the clamp's rail VDD is held at vdd in every state} {
+    regexp -line {^vvdd vdd 0 1.2$} [leakage_deck $clamp {A 0 ISO 1}]
+} 1
+
 # NGSPICE
 
 # These run the schematic of scdoze_dcsff_1 at tt.
@@ -298,6 +386,25 @@ test ngspice-5 {a capture after another in the same session equals one in a fres
         alone [list measure::capture $live setup 1 switching 18.6e-12 18.6e-12 {} 0.35e-9]] 2 [makeDirectory ngspice_runs]]
     expr {[dict get $results both] eq [dict get $results alone]}
 } -result 1
+
+test ngspice-6 {the clamp's A to X at the first grid point: rise and fall within 20 to 500 ps} -constraints ngspice -setup {
+    set pool::simulator {ngspice -b}
+    set pool::spiceinit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+    set channel [open [file join $root cells scdoze_iso0_1 scdoze_iso0_1.cdl]]
+    set path [makeFile [netlist::from_cdl [read $channel]] scdoze_iso0_1.spice]
+    close $channel
+    set corner [lindex [corners::load [file join $root signoff scdoze.toml] $root] 0]
+    set ports [netlist::ports $path scdoze_iso0_1]
+    set live [measure::context scdoze_iso0_1 [cells::check scdoze_iso0_1 $ports] $ports $path $corner]
+} -body {
+    set figures [dict get [pool::run [list d [list measure::arc_delays $live A X 18.6e-12 1e-15]] 1 [makeDirectory ngspice_runs]] d]
+    lmap edge {rise fall} {
+        lassign [dict get $figures $edge] delay transition
+        expr {$delay > 20e-12 && $delay < 500e-12 && $transition > 5e-12 && $transition < 200e-12}
+    }
+} -cleanup {
+    removeFile scdoze_iso0_1.spice
+} -result {1 1}
 
 test ngspice-3 {garbled ngspice output fails a delay measurement, never giving a figure} -setup {
     set pool::simulator [list [info nameofexecutable] [file join $cases fake_ngspice.tcl]]

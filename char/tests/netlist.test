@@ -66,4 +66,21 @@ test cdl-2 {the converted schematic reads as a netlist} -setup {
     removeFile flop_from_cdl.spice
 } -result {Q CLK D VDD VSS}
 
+test cdl-3 {the header's schematic is written as a netlist with the schematic's port order} -setup {
+    set out [file join [temporaryDirectory] schematic scdoze_hdrsw_1.spice]
+} -body {
+    netlist::main [list [file join $root cells scdoze_hdrsw_1 scdoze_hdrsw_1.cdl] $out]
+    netlist::ports $out scdoze_hdrsw_1
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] schematic]
+} -result {SLEEP SLEEP_OUT VDD VDDAO VSS}
+
+test cdl-4 {a missing schematic fails} {
+    fails {netlist::main [list $cases/absent.cdl [file join [temporaryDirectory] absent.spice]]} "cannot read *absent.cdl"
+} ok
+
+test cdl-5 {a wrong number of arguments fails} {
+    fails {netlist::main {one}} "usage: tclsh char/netlist.tcl CDL OUT"
+} ok
+
 cleanupTests

@@ -43,7 +43,16 @@ The figures are defined as follows.
 - Leakage is the DC power from every source at each clock, D and stored value, at gmin 1e-15. The transient that reaches each state gives the operating point its starting node voltages. The cell's figure is the mean of the states.
 - Internal energy of the clock-to-Q arc is what the supply gives over the edge, less CV2 of the load on the rising output. Input pins have their energy where no output moves.
 
-char/tests holds the characteriser's unit tests (`tclsh char/tests/all.tcl`). A few of them run ngspice on the schematic of scdoze_dcsff_1.
+The isolation clamp and the header switch are combinational, and char/cells.tcl gives each output its Liberty function. Their figures differ from the flop's as follows.
+
+- Each arc is taken with the other inputs at the one state that lets the input through (ISO at 0 for A to X, A at 1 for ISO to X), and its delays run from the input's 50% crossing to the output's.
+- Capacitance is taken in every state of the other inputs, and leakage in every input state with no transient before the operating point.
+- The header's VDD is held by a source at vdd, so that it settles at once and the switched domain's load stays out of the cell's figures. Only the leakage state with SLEEP at 1 holds VDD at 0 V, as in deep standby, so that it includes the off current of the header.
+- The clamp's VDD passes through the cell unused. It is held at vdd and has no pg_pin.
+
+Before a cell has a layout, `tclsh char/netlist.tcl cells/CELL/CELL.cdl build/schematic/CELL.spice` writes its schematic as an ngspice netlist for `-netlist`.
+
+char/tests holds the characteriser's unit tests (`tclsh char/tests/all.tcl`). A few of them run ngspice on the schematics of scdoze_dcsff_1, scdoze_iso0_1 and scdoze_hdrsw_1.
 
 ## Layout of the repository
 
