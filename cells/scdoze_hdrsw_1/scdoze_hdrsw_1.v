@@ -1,6 +1,7 @@
 // PMOS header switch from VDDAO to VDD. SLEEP at 1 turns it off; SLEEP_OUT
 // repeats SLEEP for the next switch of the chain. The supplies are not
-// modelled: VDD follows !SLEEP in the Liberty's switch_function only.
+// modelled here; the Liberty's switch_function, SLEEP, is the condition
+// under which the switch cuts VDD.
 
 `timescale 1ns/10ps
 
