@@ -51,6 +51,15 @@ proc scdoze::col {name index} {
     return [lindex $columns $index]
 }
 
+# Left and right ends of a placed device's diffusion
+proc scdoze::diffusion_span {device} {
+    variable contact_half
+    variable diffusion_past_contact
+    set reach [expr {$contact_half + $diffusion_past_contact}]
+    set columns [dict get $device columns]
+    return [list [expr {[lindex $columns 0] - $reach}] [expr {[lindex $columns end] + $reach}]]
+}
+
 proc scdoze::bottom {name} {
     return [dict get [info_of $name] bottom]
 }
@@ -96,6 +105,7 @@ proc scdoze::device {name type args} {
     variable diffusion_past_contact
     variable side_clearance
     variable activ_space
+    variable ties
 
     if {$cell eq ""} {
         error "scdoze: $name: no cell is open"
@@ -244,6 +254,13 @@ proc scdoze::device {name type args} {
         }
         if {$apart < $activ_space - 0.0025 && $below < $activ_space - 0.0025} {
             error "scdoze: $name: diffusion comes within $activ_space um of $other"
+        }
+    }
+    if {$type eq "pmos"} {
+        foreach tie $ties {
+            if {max([dict get $tie left] - $right, $left - [dict get $tie right]) < $activ_space - 0.0025} {
+                error "scdoze: $name: diffusion comes within $activ_space um of the VDDAO tie on site [dict get $tie site]"
+            }
         }
     }
 

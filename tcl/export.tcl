@@ -73,11 +73,13 @@ proc scdoze::zero_dates {path} {
 
 proc scdoze::reset {} {
     variable cell {}
+    variable kind gated
     variable work {}
     variable devices {}
     variable pins {}
     variable ports {}
     variable trimmed {}
+    variable ties {}
 }
 
 # ":LINE" of the failing command in a layout source, from the error trace:

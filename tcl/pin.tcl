@@ -1,6 +1,6 @@
 # Signal pins are Metal1 rectangles. They are labelled after the flatten, in
-# the order of scdoze::ports or else of the pin calls, and the rails follow
-# as VDD and VSS.
+# the order of scdoze::ports or else of the pin calls, and the supplies
+# follow as VDD, VDDAO on its Metal3 track in an always-on cell, and VSS.
 proc scdoze::pin {name x1 y1 x2 y2 args} {
     variable cell
     variable pins
@@ -51,17 +51,27 @@ proc scdoze::label_pins {} {
         set pins [lmap name $ports {lindex $pins [lsearch -index 0 -exact $pins $name]}]
     }
     variable width
+    variable kind
     variable vdd_rail
     variable vss_rail
+    variable vddao_track
+    variable vddao_width
     set all $pins
     lappend all [list VDD [list 0 {*}[lindex $vdd_rail 0] $width [lindex $vdd_rail 1]] inout power]
+    if {$kind eq "always-on"} {
+        set half [expr {$vddao_width / 2.0}]
+        lappend all [list VDDAO [list 0 [expr {$vddao_track - $half}] $width [expr {$vddao_track + $half}]] inout power m3]
+    }
     lappend all [list VSS [list 0 [lindex $vss_rail 0] $width [lindex $vss_rail 1]] inout ground]
     set index 0
     foreach pin $all {
-        lassign $pin name area direction use
+        lassign $pin name area direction use layer
+        if {$layer eq ""} {
+            set layer m1
+        }
         lassign $area x1 y1 x2 y2
         box values [um $x1] [um $y1] [um $x2] [um $y2]
-        label $name c m1
+        label $name c $layer
         port make [incr index]
         port class $direction
         port use $use

@@ -4,6 +4,7 @@ namespace eval scdoze {
 }
 
 proc scdoze::rect {layer x1 y1 x2 y2} {
+    tap_check $layer
     side_check $layer $x1 $x2
     paint_box $layer $x1 $y1 $x2 $y2
 }
