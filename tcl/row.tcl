@@ -33,18 +33,22 @@ namespace eval scdoze {
         low 0.205  high 3.575
     }
 
-    # VDDAO track of the always-on row, on Metal3 across the whole cell. It
-    # sits on a Metal3 track of ORFS's make_tracks (0.48 um pitch from y = 0)
-    # in the cell's own coordinates, 6 pitches up, the highest one where a
-    # tie's contact, Via1 and Via2 can stack under it with the Metal1 pad
-    # 0.18 um clear of the VDD rail. It lies 0.08 um under the PMOS contact
-    # band p, so a source's via stack needs no Metal2 run. Rows are 3.78 um,
-    # not a whole number of pitches, and a flipped row puts the track 0.90
-    # um above its bottom edge, so the block's Metal3 tracks must follow the
-    # cells. The width is the kit's minimum (M3.a), which keeps a Via2 or
-    # Via3 with a 0.29 um Metal3 pad on either neighbouring track 0.235 um
-    # away (M3.b). The tech LEF's 2 mA/um gives it 0.4 mA.
-    variable vddao_track 2.88
+    # VDDAO track of the always-on row, on Metal3 across the whole cell.
+    # ORFS's make_tracks gives Metal3 a 0.48 um pitch. Rows are 3.78 um, not
+    # a whole number of pitches, so no one height is on the block's grid in
+    # every row. Always-on rows come in pairs about a shared VDD rail, the
+    # lower one upright and the upper one flipped, which puts the two tracks
+    # of a pair 7.56 - 2 h apart. With h = 2.82 that is 1.92 um, four
+    # pitches, so both tracks of a pair lie on one Metal3 grid: on the
+    # default grid from y = 0 where the pair's lower row starts at 0.06 um
+    # modulo 0.48 (row 7, then every eighth row), and anywhere else with a
+    # Metal3 y offset of the lower row's y + 2.82 modulo 0.48, which the
+    # block's flow sets. A height of 2.88 would leave one track of every
+    # pair off the grid. The tie's Metal1 pad (2.70 to 2.94) stays under pt
+    # and clear of the VDD rail. The width is the kit's minimum (M3.a), which
+    # keeps a Via2 or Via3 with a 0.29 um Metal3 pad on either neighbouring
+    # track 0.235 um away (M3.b). The tech LEF's 2 mA/um gives it 0.4 mA.
+    variable vddao_track 2.82
     variable vddao_width 0.20
 
     # N+ tie of the always-on n-well: diffusion as narrow as Cnt.c allows

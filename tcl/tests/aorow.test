@@ -63,10 +63,11 @@ close $handle
 scdoze::build probe_aoinv $probe $folder
 set lef [file join $folder lef probe_aoinv.lef]
 
-test aorow-1 {the VDDAO track is on a Metal3 routing track of the cell} -body {
-    set pitches [expr {$scdoze::vddao_track / 0.48}]
-    list [expr {abs($pitches - round($pitches)) < 1e-6}] $scdoze::vddao_width
-} -result {1 0.20}
+test aorow-1 {the tracks of an upright row and the flipped row above it are whole Metal3 pitches apart} -body {
+    set apart [expr {$scdoze::height + ($scdoze::height - $scdoze::vddao_track) - $scdoze::vddao_track}]
+    set pitches [expr {$apart / 0.48}]
+    list [expr {abs($pitches - round($pitches)) < 1e-6}] [format %.2f $apart] $scdoze::vddao_width
+} -result {1 1.92 0.20}
 
 test aorow-2 {the track lands at its height and reaches both sides} -body {
     set half [expr {$scdoze::vddao_width / 2.0}]
