@@ -81,8 +81,9 @@ repository, or says that it is not built yet, in which case signoff/pending has 
 Findings after the review
 -------------------------
 
-These were found while the first cell was built. They change the plan's statement that the
-dual change-sensing flip-flop has 24 transistors and no floating node.
+Findings 8 to 10 were found while the first cell was built. They change the plan's statement
+that the dual change-sensing flip-flop has 24 transistors and no floating node. Finding 11 was
+found while the always-on row template was built.
 
 .. list-table::
    :header-rows: 1
@@ -132,3 +133,17 @@ dual change-sensing flip-flop has 24 transistors and no floating node.
        layout. The cold corner stays open.
      - Our own row dcsff_clock_slew (bench slowclock, every slew of the grid at -40 and 125 C at
        both corners), open in signoff/pending for -40 C.
+   * - 11
+     - The plan puts the VDDAO track on a Metal3 routing track. The row template first set it at
+       2.88 um, a whole number of 0.48 um pitches in the cell's own coordinates. Rows are 3.78 um,
+       and an always-on pair is an upright row with a flipped row above it, so the two tracks of a
+       pair lie 7.56 - 2 x 2.88 = 1.80 um apart, 3.75 pitches: at most one of them can be on the
+       block's Metal3 grid, and the other costs two routing tracks.
+     - low
+     - The track is at 2.82 um, so the two tracks of a pair are 1.92 um (four pitches) apart and
+       both lie on one grid: ORFS's default grid where the pair's lower row starts at 0.06 um
+       modulo 0.48 (row 7, then every eighth row), and any other row with a Metal3 y offset that
+       the slice's flow sets from the row. The kit's DRC deck ran clean on a probe always-on cell,
+       on a three-row array of it in every flip and between two sg13g2_inv_1 at this height.
+     - tcl/tests/aorow.test, test aorow-1. The slice's track offset comes with the slice flow,
+       which is not built yet.
