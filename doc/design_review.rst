@@ -143,7 +143,9 @@ found while the always-on row template was built.
      - The track is at 2.82 um, so the two tracks of a pair are 1.92 um (four pitches) apart and
        both lie on one grid: ORFS's default grid where the pair's lower row starts at 0.06 um
        modulo 0.48 (row 7, then every eighth row), and any other row with a Metal3 y offset that
-       the slice's flow sets from the row. The kit's DRC deck ran clean on a probe always-on cell,
-       on a three-row array of it in every flip and between two sg13g2_inv_1 at this height.
+       the slice's flow sets from the row. At this height the kit's KLayout DRC deck, run once
+       outside the tests with scripts that are not in the repository, found no error in a probe
+       always-on cell, a three-row array of it in every flip, or the probe between two
+       sg13g2_inv_1.
      - tcl/tests/aorow.test, test aorow-1. The slice's track offset comes with the slice flow,
        which is not built yet.
