@@ -65,6 +65,7 @@ char/tests holds the characteriser's unit tests (`tclsh char/tests/all.tcl`). A 
 | tcl/ | the layout procedures (namespace scdoze), the cell builder tcl/build.tcl that Magic runs, and their tests in tcl/tests |
 | benches/ | ngspice benches of the specification's rows and our own, the probes behind the cell notes, and their tests in benches/tests |
 | tests/cases/ | netlists and inputs that our tests run on; tests/known_misses lists the cases that fail and do not fail CI |
+| tests/faults/ | planted faults: patches that signoff applies to a copy of the project, each of which must make one check fail |
 | doc/ | a note per cell, and the project's design review table |
 | .ci/run | CI: installs Tcl and tcllib where missing, checks the tools, runs `make test` |
 | signoff/ | the sign-off configuration, the project's copy of the locked specification and the pending list |
