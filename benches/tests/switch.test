@@ -116,6 +116,58 @@ test hand_check {the drop of the schematic at ss is within 10 % of the one worke
         [agree $figure [expr {2 * $hand}]] [agree $figure $finger]
 } -match glob -result {0 0 6.720 agree {bench * %, hand * %} {bench * %, hand * %}}
 
+# The Liberty's leakage with SLEEP at 1 is taken with VDD at 0 V, which
+# signoff's leakage deck cannot set (signoff/pending). It must equal the
+# bench's off current times VDDAO plus the power of the cell in the same
+# state with VDD held at vdd, as signoff simulates it. The schematic stands
+# for the extracted netlist: its wiring has no resistance and does not move
+# a DC figure.
+proc liberty_leakage {path cell when} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set start [string first "cell ($cell)" $text]
+    if {$start < 0} {
+        error "$path has no cell $cell"
+    }
+    set next [string first "\n  cell (" $text [expr {$start + 1}]]
+    set body [string range $text $start [expr {$next < 0 ? "end" : $next}]]
+    set found {}
+    foreach {all value state} [regexp -all -inline {leakage_power \(\) \{\s*value : (\S+);\s*when : "([^"]*)";} $body] {
+        if {$state eq $when} {
+            lappend found $value
+        }
+    }
+    if {[llength $found] != 1} {
+        error "$path gives $cell [llength $found] leakage values when $when"
+    }
+    return [lindex $found 0]
+}
+
+test liberty_sleep_leakage {the Liberty's leakage with SLEEP at 1 at ss is the off current times VDDAO plus the rest of the cell} -body {
+    set vdd 1.08
+    set netlist [schematic [file join $runs sleep_netlist]]
+    lassign [bench sleep_bench $netlist ss 125 $vdd] status
+    set off [expr {[dict get [printed sleep_bench] off1_ratio] * 100e-6}]
+    set lines [header ss 125 $vdd]
+    lappend lines ".include $netlist"
+    lassign [simulate sleep_state [file join $cases switch_sleep_state.spice] $lines] dir state_status
+    lassign [figures $dir $state_status sleep_power_pw] state_status
+    set rest [dict get [printed sleep_state] sleep_power_pw]
+    set liberty [liberty_leakage [file join $root lib scdoze_ss_1p08V_125C.lib] scdoze_hdrsw_1 SLEEP]
+    set expected [expr {$off * $vdd * 1e12 + $rest}]
+    list $status $state_status [expr {abs($liberty - $expected) <= 0.02 * $expected}] \
+        [expr {abs($liberty - $rest) <= 0.02 * $rest}]
+} -result {0 0 1 0}
+
+test liberty_no_cell {a Liberty without the header fails the comparison} -body {
+    list [catch {liberty_leakage [file join $cases switch_lib_two_values.lib] scdoze_iso0_1 SLEEP} message] $message
+} -match glob -result {1 {*switch_lib_two_values.lib has no cell scdoze_iso0_1}}
+
+test liberty_two_values {a Liberty with two values for one state fails the comparison} -body {
+    list [catch {liberty_leakage [file join $cases switch_lib_two_values.lib] scdoze_hdrsw_1 SLEEP} message] $message
+} -match glob -result {1 {*gives scdoze_hdrsw_1 2 leakage values when SLEEP}}
+
 # FAILURES
 
 test wake_slow {a header too slow to bring VDD to 90 % within the run fails} -body {
