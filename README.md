@@ -1,6 +1,6 @@
 # scdoze
 
-scdoze is a small standard-cell library for the IHP SG13G2 process. It lets the column slice of a single-slope ADC read-out hold its 10-bit code while the slice's logic supply is switched off. The plan has change-sensing flip-flops (plain, with reset, and with a balloon retention latch on an always-on supply), header switches, isolation clamps and always-on buffers and fillers. The first cell is scdoze_dcsff_1, a rising-edge D flip-flop. Every cell is drawn by our own Tcl, characterised by our own ngspice runs and judged by `signoff`.
+scdoze is a small standard-cell library for the IHP SG13G2 process. It lets the column slice of a single-slope ADC read-out hold its 10-bit code while the slice's logic supply is switched off. The plan has change-sensing flip-flops (plain, with reset, and with a balloon retention latch on an always-on supply), header switches, isolation clamps and always-on buffers and fillers. Three cells are built so far: scdoze_dcsff_1, a rising-edge D flip-flop in the kit's rows; scdoze_hdrsw_1, a PMOS header switch from the always-on supply VDDAO to the switched VDD; and scdoze_iso0_1, an isolation clamp to 0 on VDDAO. The last two sit in always-on rows, whose n-well is tied to VDDAO through a Metal3 VDDAO track in every cell. Every cell is drawn by our own Tcl, characterised by our own ngspice runs and judged by `signoff`. doc/ has a note on each cell.
 
 ## Tools
 
@@ -11,6 +11,7 @@ scdoze is a small standard-cell library for the IHP SG13G2 process. It lets the 
 | netgen | LVS, through `signoff` |
 | ngspice | characterisation and benches |
 | KLayout | the kit's DRC deck, through `signoff` |
+| OpenROAD | a test that the header's views define a power switch (`define_power_switch_cell`) |
 | Tcl 8.6 with tcllib and tcltest | our layout procedures, characteriser, benches and unit tests |
 | IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to /opt/pdk) |
 
