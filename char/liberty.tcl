@@ -26,6 +26,29 @@ proc liberty::row {kind values what} {
     return "\"[join [lmap value $values {scaled $kind $value $what}] {, }]\""
 }
 
+# The rise and fall tables of one arc from its grid of {delay slew energy}
+# triples: cell and transition tables for part delays, power tables for
+# part energy. what names the arc in errors.
+proc liberty::arc_tables {tables slews loads part what} {
+    set lines {}
+    foreach edge {rise fall} {
+        if {![dict exists $tables $edge]} {
+            error "$what has no $edge delays"
+        }
+        set rows [dict get $tables $edge]
+        if {$part eq "delays"} {
+            set delay_rows [lmap row $rows {lmap triple $row {lindex $triple 0}}]
+            set slew_rows [lmap row $rows {lmap triple $row {lindex $triple 1}}]
+            lappend lines {*}[table 8 cell_$edge TIMING_DELAY_7x7ds1 $slews $loads time $delay_rows "$what cell_$edge"]
+            lappend lines {*}[table 8 ${edge}_transition TIMING_DELAY_7x7ds1 $slews $loads time $slew_rows "$what ${edge}_transition"]
+        } else {
+            set energy_rows [lmap row $rows {lmap triple $row {lindex $triple 2}}]
+            lappend lines {*}[table 8 ${edge}_power POWER_7x7ds1 $slews $loads energy $energy_rows "$what ${edge}_power"]
+        }
+    }
+    return $lines
+}
+
 # A table group with its index lines and values, one row per index_1 entry.
 proc liberty::table {indent group template index1 index2 kind rows what} {
     set pad [string repeat " " $indent]
@@ -273,22 +296,10 @@ proc liberty::flop {name cell figures} {
             set tables [dict get $figures delays $pin]
             lappend lines "      timing () \{" "        related_pin : \"$clock\";" "        timing_sense : non_unate;" \
                 "        timing_type : rising_edge;"
-            foreach edge {rise fall} {
-                if {![dict exists $tables $edge]} {
-                    error "$name $pin has no $edge delays"
-                }
-                set rows [dict get $tables $edge]
-                set delay_rows [lmap row $rows {lmap pair $row {lindex $pair 0}}]
-                set slew_rows [lmap row $rows {lmap pair $row {lindex $pair 1}}]
-                lappend lines {*}[table 8 cell_$edge TIMING_DELAY_7x7ds1 $slews $loads time $delay_rows "$name $pin cell_$edge"]
-                lappend lines {*}[table 8 ${edge}_transition TIMING_DELAY_7x7ds1 $slews $loads time $slew_rows "$name $pin ${edge}_transition"]
-            }
+            lappend lines {*}[arc_tables $tables $slews $loads delays "$name $pin"]
             lappend lines "      \}"
             lappend lines "      internal_power () \{" "        related_pin : \"$clock\";"
-            foreach edge {rise fall} {
-                set energy_rows [lmap row [dict get $tables $edge] {lmap triple $row {lindex $triple 2}}]
-                lappend lines {*}[table 8 ${edge}_power POWER_7x7ds1 $slews $loads energy $energy_rows "$name $pin ${edge}_power"]
-            }
+            lappend lines {*}[arc_tables $tables $slews $loads energy "$name $pin"]
             lappend lines "      \}"
         }
         lappend lines "    \}"
@@ -388,24 +399,12 @@ proc liberty::logic {name cell figures} {
             dict for {input tables} [dict get $figures delays $pin] {
                 lappend lines "      timing () \{" "        related_pin : \"$input\";" \
                     "        timing_sense : [dict get $tables sense];" "        timing_type : combinational;"
-                foreach edge {rise fall} {
-                    if {![dict exists $tables $edge]} {
-                        error "$name $input to $pin has no $edge delays"
-                    }
-                    set rows [dict get $tables $edge]
-                    set delay_rows [lmap row $rows {lmap triple $row {lindex $triple 0}}]
-                    set slew_rows [lmap row $rows {lmap triple $row {lindex $triple 1}}]
-                    lappend lines {*}[table 8 cell_$edge TIMING_DELAY_7x7ds1 $slews $loads time $delay_rows "$name $input $pin cell_$edge"]
-                    lappend lines {*}[table 8 ${edge}_transition TIMING_DELAY_7x7ds1 $slews $loads time $slew_rows "$name $input $pin ${edge}_transition"]
-                }
+                lappend lines {*}[arc_tables $tables $slews $loads delays "$name $input to $pin"]
                 lappend lines "      \}"
             }
             dict for {input tables} [dict get $figures delays $pin] {
                 lappend lines "      internal_power () \{" "        related_pin : \"$input\";"
-                foreach edge {rise fall} {
-                    set energy_rows [lmap row [dict get $tables $edge] {lmap triple $row {lindex $triple 2}}]
-                    lappend lines {*}[table 8 ${edge}_power POWER_7x7ds1 $slews $loads energy $energy_rows "$name $input $pin ${edge}_power"]
-                }
+                lappend lines {*}[arc_tables $tables $slews $loads energy "$name $input to $pin"]
                 lappend lines "      \}"
             }
         }

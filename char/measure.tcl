@@ -120,6 +120,30 @@ proc measure::all_loads {context load} {
     return $loads
 }
 
+# The measures of one output node over two input edges at first and second,
+# each a ramp of length ramp: its 50, 20 and 80% crossings after each edge,
+# rising after the first if rises_first and falling after it if not, and its
+# level before each edge and at the stop. Returns the control lines and the
+# names that they measure.
+proc measure::output_measures {node rises_first vdd first second stop ramp} {
+    set control {}
+    set names {}
+    foreach {mark share} {50 0.5 20 0.2 80 0.8} {
+        set volts [expr {$share * $vdd}]
+        foreach {tag time} [list a $first b $second] {
+            set direction [expr {($tag eq "a") == $rises_first ? "rise" : "fall"}]
+            lappend control [format "meas tran %s_%s%s when v(%s)=%.6g %s=1 td=%.6g" \
+                $node $tag $mark $node $volts $direction [expr {$time - $ramp / 2}]]
+            lappend names ${node}_$tag$mark
+        }
+    }
+    foreach {tag time} [list s0 [expr {$first - $ramp / 2}] s1 [expr {$second - $ramp / 2}] s2 [expr {$stop - 1e-12}]] {
+        lappend control [format "meas tran %s_%s find v(%s) at=%.6g" $node $tag $node $time]
+        lappend names ${node}_$tag
+    }
+    return [list $control $names]
+}
+
 # CLOCK TO OUTPUT
 
 # Delay, slew and internal energy of every output at one input slew and load.
@@ -142,19 +166,9 @@ proc measure::delays {context slew load} {
     set names {}
     foreach {pin state} [outputs $context] {
         set node [spice::node $pin]
-        foreach {mark share} {50 0.5 20 0.2 80 0.8} {
-            set volts [expr {$share * $vdd}]
-            foreach {tag time} [list a $first b $second] {
-                set direction [expr {[shows $context $pin [expr {$tag eq "a"}]] ? "rise" : "fall"}]
-                lappend control [format "meas tran %s_%s%s when v(%s)=%.6g %s=1 td=%.6g" \
-                    $node $tag $mark $node $volts $direction [expr {$time - $ramp / 2}]]
-                lappend names ${node}_$tag$mark
-            }
-        }
-        foreach {tag time} [list s0 [expr {$first - $ramp / 2}] s1 [expr {$second - $ramp / 2}] s2 [expr {$stop - 1e-12}]] {
-            lappend control [format "meas tran %s_%s find v(%s) at=%.6g" $node $tag $node $time]
-            lappend names ${node}_$tag
-        }
+        lassign [output_measures $node [shows $context $pin 1] $vdd $first $second $stop $ramp] lines measured
+        lappend control {*}$lines
+        lappend names {*}$measured
     }
     set supply v[spice::node [dict get $cell power]]
     set windows [list a [expr {$first - $ramp / 2 - 10e-12}] [expr {$release - [spice::ramp $quick] / 2 - 50e-12}] \
@@ -727,19 +741,9 @@ proc measure::arc_delays {context input output slew load} {
     set node [spice::node $output]
     set control [list [tran $stop]]
     set names {}
-    foreach {mark share} {50 0.5 20 0.2 80 0.8} {
-        set volts [expr {$share * $vdd}]
-        foreach {tag time} [list a $first b $second] {
-            set direction [expr {($tag eq "a") == $positive ? "rise" : "fall"}]
-            lappend control [format "meas tran %s_%s%s when v(%s)=%.6g %s=1 td=%.6g" \
-                $node $tag $mark $node $volts $direction [expr {$time - $ramp / 2}]]
-            lappend names ${node}_$tag$mark
-        }
-    }
-    foreach {tag time} [list s0 [expr {$first - $ramp / 2}] s1 [expr {$second - $ramp / 2}] s2 [expr {$stop - 1e-12}]] {
-        lappend control [format "meas tran %s_%s find v(%s) at=%.6g" $node $tag $node $time]
-        lappend names ${node}_$tag
-    }
+    lassign [output_measures $node $positive $vdd $first $second $stop $ramp] lines measured
+    lappend control {*}$lines
+    lappend names {*}$measured
     set windows [list a [expr {$first - $ramp / 2 - 10e-12}] [expr {$second - $ramp / 2 - 10e-12}] \
         b [expr {$second - $ramp / 2 - 10e-12}] [expr {$stop - 1e-12}]]
     foreach {tag from to} $windows {
