@@ -101,10 +101,10 @@ test aorow-6 {VDD taps in an always-on cell are refused} -body {
     scdoze::vdd_taps
 } -returnCodes error -result {scdoze: probe_refuse is an always-on cell, so its n-well is tied to VDDAO by scdoze::aotie and never to the VDD rail}
 
-test aorow-7 {an N+ tap drawn by hand in an always-on cell is refused} -body {
-    fresh probe_by_hand 4 -kind always-on
+test aorow-7 {an N+ tap drawn directly with scdoze::rect in an always-on cell is refused} -body {
+    fresh probe_direct_tap 4 -kind always-on
     scdoze::rect nsc 0.88 3.70 1.04 3.86
-} -returnCodes error -match glob -result {scdoze: probe_by_hand is an always-on cell, so it gets N+ taps (nsc) only from scdoze::aotie*}
+} -returnCodes error -match glob -result {scdoze: probe_direct_tap is an always-on cell, so it gets N+ taps (nsc) only from scdoze::aotie*}
 
 test aorow-8 {a PMOS next to a tie is refused} -body {
     fresh probe_crowded 6 -kind always-on

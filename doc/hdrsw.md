@@ -26,7 +26,7 @@ With OpenROAD, the cell is `define_power_switch_cell -name scdoze_hdrsw_1 -contr
 
 Every PMOS has its body in the always-on n-well, which is tied to VDDAO. With VDD off the header's drain is at 0 V and its body at VDDAO, which is reverse bias.
 
-The header width comes from one ngspice run of a bare sg13g2 PMOS at the slow corner (mos_ss, 125 C, 1.08 V): W = 1 um, L = 0.13 um, gate at 0 V, 54 mV (5% of the supply) from source to drain. It conducts 18.46 uA, which is 2925 ohm um. For 100 uA at 5% the header needs 5.4 um. We took six fingers of 1.12 um, 6.72 um, which gives 435 ohm and a drop of 43.5 mV, 4.03% of 1.08 V by hand. The switch bench gives 4.007% on the schematic and on the extracted netlist. The test hand_check in benches/tests/switch.test repeats this comparison on every run and fails if the two differ by more than 10%.
+The header width comes from one ngspice run of a bare sg13g2 PMOS at the slow corner (mos_ss, 125 C, 1.08 V): W = 1 um, L = 0.13 um, gate at 0 V, 54 mV (5% of the supply) from source to drain. It conducts 18.46 uA, which is 2925 ohm um. For 100 uA at 5% the header needs 5.4 um. We took six fingers of 1.12 um, 6.72 um, which gives 435 ohm and, worked out from the bare-PMOS figure, a drop of 43.5 mV, 4.03% of 1.08 V. The switch bench gives 4.007% on the schematic and on the extracted netlist. The test hand_check in benches/tests/switch.test repeats this comparison on every run and fails if the two differ by more than 10%.
 
 ## Layout
 
