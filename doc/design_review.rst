@@ -83,7 +83,10 @@ Findings after the review
 
 Findings 8 to 10 were found while the first cell was built. They change the plan's statement
 that the dual change-sensing flip-flop has 24 transistors and no floating node. Finding 11 was
-found while the always-on row template was built.
+found while the always-on row template was built. Findings 12 to 16 come from one fresh review
+of the retention flip-flop as first drawn up (a slave clear on VDDAO added to the plan's core and
+balloon); the reviewer read only the specification, the plan and its first review, and the
+schematic, and ran ngspice decks on the schematic at tt and ss.
 
 .. list-table::
    :header-rows: 1
@@ -149,3 +152,49 @@ found while the always-on row template was built.
        sg13g2_inv_1.
      - tcl/tests/aorow.test, test aorow-1. The slice's track offset comes with the slice flow,
        which is not built yet.
+   * - 12
+     - Deep-standby power of scdoze_rdcsff_1 at ss. The core's PMOS have their bodies on VDDAO, so
+       with VDD off their junctions are reverse biased by VDDAO. One sg13_lv_pmos draws 200 pA per
+       um of width at ss, 125 C (0.034 pA at tt, 25 C), whatever its gate voltage, source and drain
+       areas or length. The core's 10.58 um give about 2.1 nA: the cell draws 2.4 nW against 0.3 of
+       sg13g2_dfrbp_1's 2634 pW, 790 pW. The limit leaves room for about 2.2 um of gated PMOS in the
+       VDDAO well. A slice of ten such flops would miss slice_deep_standby as well (estimate).
+     - high
+     - Not fixed. The fix is a change of the row plan: the core in a gated row with its n-well on
+       VDD, and the balloon, the SAVE and RESTORE stacks and the clear in the always-on row across
+       the VSS rail (a double-height cell, or a core cell and a balloon cell). It needs its own
+       review before it is built.
+     - retention bench, row retention_standby_power at ss, open in signoff/pending.
+   * - 13
+     - The retention bench can pass held_one with a dead balloon. With RESTORE never raised, a saved
+       1 with D held at 1 came back as 1 at both corners: k1, k2 and dcs2 keep 0.17 to 0.26 V of the
+       old state through 1 us at VDD = 0 V and steer the slave as VDD returns.
+     - high
+     - The retention bench holds D at the complement of the saved value from power-off until after
+       RESTORE. A planted fault that ties RESTORE off inside the cell should fail the retention
+       rows.
+     - retention bench; the fault is not built yet (signoff/pending).
+   * - 14
+     - A RESTORE pulse that ends before VDD passes the clear's trip point (VDD = 0.58 V at tt,
+       0.53 V at ss) is lost: the clear still holds the slave, and the slave then comes up at random.
+     - medium
+     - The wake rule is that RESTORE rises only once VDD is above 90% of VDDAO at every retention
+       flop (doc/rdcsff.md). The settling time comes from the slice bench, since switch_wake loads
+       only 1 pF.
+     - retention bench raises RESTORE after VDD is up; slice bench not built yet.
+   * - 15
+     - The clear inverter draws crowbar current whenever VDD is neither fully on nor off: 217 pA at
+       tt and 810 pA at ss at VDD = 120 mV (the most slice_supply_off allows), and up to 5.5 uA
+       while VDD falls.
+     - medium
+     - Proposed: stacked 0.15/0.13 NMOS and a 0.15/0.13 PMOS in the inverter and 0.15 um MN24 and
+       MN25 (27 pA at tt and 101 pA at ss at 120 mV in the reviewer's run). Not taken into this
+       first layout; see signoff/pending.
+     - slice bench, not built yet.
+   * - 16
+     - The clear adds 38 pW of deep-standby power at tt (0.21 of sg13g2_dfrbp_1 against 0.14
+       without it), which puts the stretch row retention_standby_power_stretch (0.15) out of reach,
+       and about 45 pW of leakage in active mode (1.11 of sg13g2_dfrbp_1 at tt, limit 1.3).
+     - low
+     - Accepted for now; finding 15's sizing gives 0.151 at tt in the reviewer's run.
+     - retention and flops benches.
