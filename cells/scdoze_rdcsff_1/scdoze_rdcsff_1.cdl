@@ -64,9 +64,12 @@ MN20 r1 bb VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 MN21 qb RESTORE r2 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 MN22 r2 b VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 
-* SLAVE CLEAR ON VDDAO: WHILE VDD IS OFF, off IS HIGH AND BOTH SLAVE NODES ARE HELD AT VSS
-MP23 off VDD VDDAO VDDAO sg13_lv_pmos m=1 w=420.00n l=130.00n ng=1
-MN23 off VDD VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
-MN24 qi off VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
-MN25 qb off VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
+* SLAVE CLEAR ON VDDAO: WHILE VDD IS OFF, off IS HIGH AND BOTH SLAVE NODES ARE HELD AT VSS.
+* Minimum widths and a stacked pull-down keep the inverter's crowbar current small while VDD is
+* neither on nor off (review finding 15).
+MP23 off VDD VDDAO VDDAO sg13_lv_pmos m=1 w=150.00n l=130.00n ng=1
+MN23 off VDD c1 VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
+MN26 c1 VDD VSS VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
+MN24 qi off VSS VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
+MN25 qb off VSS VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
 .ENDS
