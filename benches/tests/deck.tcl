@@ -67,9 +67,10 @@ proc log_lines {dir} {
 
 # Every figure must be printed once, as a number. An error line, a failed
 # measure or an ngspice exit status voids the run. ngspice only warns of an
-# element line that it cannot read and then drops the line, so that warning
-# is taken for an error here, as signoff takes it. The figures are those of
-# names unless others are given.
+# element line that it cannot read and of an .ic on a node that does not
+# exist, and then drops the line, so those warnings are taken for errors
+# here, as signoff takes them. The figures are those of names unless others
+# are given.
 proc figures {dir status {wanted ""}} {
     global names
     if {$wanted eq ""} {
@@ -77,7 +78,7 @@ proc figures {dir status {wanted ""}} {
     }
     set lines [log_lines $dir]
     set errors [lsearch -all -inline -regexp -nocase $lines \
-        {^\s*(error|fatal)|failed!|aborted|interrupted due to error|timestep too small|is not a valid .* line, ignored|parameters for subcircuit}]
+        {^\s*(error|fatal)|failed!|aborted|interrupted due to error|timestep too small|is not a valid .* line, ignored|parameters for subcircuit|IC on non-existent node}]
     if {$status} {
         return [list 1 "ngspice exited with an error: [string trim [lindex $errors 0]]"]
     }

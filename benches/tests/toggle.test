@@ -76,6 +76,10 @@ test narrow_1ps {a pulse of 1 ps counts} -constraints knownMiss -body {
     bench narrow_1ps toggle_narrow_1ps.spice
 } -result {0 {{narrow_transitions = 4}}}
 
+test retention_pins {one run counts a dcsff and an rdcsff, with SAVE and RESTORE low and VDDAO up} -body {
+    bench retention_pins toggle_retention.spice
+} -result {0 {{dcsff_transitions = 0} {rdcsff_transitions = 400}}}
+
 test cell_option {-cell runs one cell of the netlist} -body {
     bench cell_option toggle_threshold.spice -cell scdoze_above_1
 } -result {0 {{above_transitions = 400}}}
