@@ -1,11 +1,14 @@
 * scdoze_rdcsff_1 saving, losing VDD and restoring a 1 and a 0, and its deep-standby power against sg13g2_dfrbp_1
 VVSS VSS 0 0
 
-* SEQUENCE, CLK LOW FROM 30 NS
+* SEQUENCE
 * D has the other level at the edge at 10 ns, so the edge at 25 ns writes the value to be held.
 * SAVE is high from 40 to 50 ns, VDD is off from 110 to 300 ns and RESTORE is high from 350 to
 * 360 ns. D falls with VDD, because its driver is on VDD, and is the other level after wake.
-VCLK clk 0 PWL(0 0 10n 0 10.1n {vdd} 15n {vdd} 15.1n 0 25n 0 25.1n {vdd} 30n {vdd} 30.1n 0)
+* One more edge, at 330 ns after VDD is back, writes that other level into the slave, so that
+* RESTORE must write each value against a slave that holds the opposite one, whatever state the
+* slave woke in. The plan's wake keeps CLK stopped; this edge only makes the bench harder.
+VCLK clk 0 PWL(0 0 10n 0 10.1n {vdd} 15n {vdd} 15.1n 0 25n 0 25.1n {vdd} 30n {vdd} 30.1n 0 330n 0 330.1n {vdd} 335n {vdd} 335.1n 0)
 VSAVE save 0 PWL(0 0 40n 0 40.1n {vdd} 50n {vdd} 50.1n 0)
 VVDD VDD 0 PWL(0 {vdd} 100n {vdd} 110n 0 300n 0 310n {vdd})
 VRESTORE restore 0 PWL(0 0 350n 0 350.1n {vdd} 360n {vdd} 360.1n 0)

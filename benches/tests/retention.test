@@ -151,9 +151,10 @@ test restore_no_one {a RESTORE that writes only a 0 loses the 1 when the slave w
     list $status [lrange $figures 0 1]
 } -result {0 {{held_one = 0} {held_zero = 1}}}
 
-# The schematic's slave wakes at 1 in both copies at tt and ss, so the 1 is
-# right before RESTORE and the bench never sees RESTORE write it.
-test restore_no_one_wake_one {a RESTORE that writes only a 0 loses the 1 when the slave wakes at 1} -constraints knownMiss -body {
+# The schematic's slave wakes at 1 in both copies at tt and ss. The bench's
+# edge after wake writes the other level before RESTORE, so RESTORE must
+# still write the 1.
+test restore_no_one_wake_one {a RESTORE that writes only a 0 loses the 1 when the slave wakes at 1} -body {
     lassign [bench restore_no_one_wake_one retention_restore_no_one_wake_one.spice] status figures
     list $status [lrange $figures 0 1]
 } -result {0 {{held_one = 0} {held_zero = 1}}}
