@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-CELLS    := scdoze_dcsff_1 scdoze_hdrsw_1 scdoze_iso0_1
+CELLS    := scdoze_dcsff_1 scdoze_hdrsw_1 scdoze_iso0_1 scdoze_rdcsff_1
 CORNERS  := tt_1p20V_25C ss_1p08V_125C
 CONFIG   := signoff/scdoze.toml
 JOBS     ?= $(shell nproc)

@@ -2,6 +2,11 @@ namespace eval scdoze {
     # Contacted gate pitch of the generators: gate edge to contact centre
     # is 0.19 um on each side of a shared source or drain.
     variable gate_to_contact 0.19
+    # Under 0.30 um the generators widen the diffusion to 0.30 um at each
+    # contact and stand the contact 0.03 um further out, which keeps the
+    # widening 0.07 um from the gate (Gat.d).
+    variable narrow_width 0.30
+    variable narrow_gate_to_contact 0.22
     variable contact_half 0.08
     variable diffusion_past_contact 0.07
     variable poly_past_diffusion 0.18
@@ -68,10 +73,17 @@ proc scdoze::top {name} {
     return [dict get [info_of $name] top]
 }
 
-# Extent of the Metal1 that the generator draws over a source or drain
+# Extent of the Metal1 that the generator draws over a source or drain. A
+# narrow device has one contact at the middle of its width.
 proc scdoze::strap {name} {
     variable diffusion_past_contact
+    variable contact_half
+    variable narrow_width
     set device [info_of $name]
+    if {[dict get $device w] < $narrow_width - 0.0025} {
+        set middle [expr {([dict get $device bottom] + [dict get $device top]) / 2.0}]
+        return [list [expr {$middle - $contact_half}] [expr {$middle + $contact_half}]]
+    }
     return [list [expr {[dict get $device bottom] + $diffusion_past_contact}] \
                  [expr {[dict get $device top] - $diffusion_past_contact}]]
 }
@@ -88,6 +100,17 @@ proc scdoze::half_length {name} {
     return [expr {[dict get [info_of $name] l] / 2.0}]
 }
 
+# Gate edge to contact centre for a device of width w
+proc scdoze::contact_offset {w} {
+    variable gate_to_contact
+    variable narrow_width
+    variable narrow_gate_to_contact
+    if {$w < $narrow_width - 0.0025} {
+        return $narrow_gate_to_contact
+    }
+    return $gate_to_contact
+}
+
 # Place a generated device. Its gate sits at the centre of CoreSite -site,
 # or follows from a device whose source or drain it shares (-after,
 # -before), or stands in the same column as a device of the other type
@@ -100,7 +123,6 @@ proc scdoze::device {name type args} {
     variable width
     variable nmos_zone
     variable pmos_zone
-    variable gate_to_contact
     variable contact_half
     variable diffusion_past_contact
     variable side_clearance
@@ -154,7 +176,8 @@ proc scdoze::device {name type args} {
     set w [dict get $options -w]
     set l [dict get $options -l]
     set half [expr {$l / 2.0}]
-    set pitch [expr {$l + 2 * $gate_to_contact}]
+    set offset [contact_offset $w]
+    set pitch [expr {$l + 2 * $offset}]
 
     # GATE POSITION
     if {$placement eq "" && $column eq ""} {
@@ -176,10 +199,11 @@ proc scdoze::device {name type args} {
                 error "scdoze: $name: cannot share diffusion with $value, a [dict get $other type]"
             }
             set other_half [expr {[dict get $other l] / 2.0}]
+            set between [expr {[contact_offset [dict get $other w]] + $offset}]
             if {$option eq "-after"} {
-                set first [expr {[lindex [dict get $other gates] end] + $other_half + 2 * $gate_to_contact + $half}]
+                set first [expr {[lindex [dict get $other gates] end] + $other_half + $between + $half}]
             } else {
-                set first [expr {[lindex [dict get $other gates] 0] - $other_half - 2 * $gate_to_contact - $half - ($nf - 1) * $pitch}]
+                set first [expr {[lindex [dict get $other gates] 0] - $other_half - $between - $half - ($nf - 1) * $pitch}]
             }
         }
     }
@@ -201,9 +225,9 @@ proc scdoze::device {name type args} {
     for {set finger 0} {$finger < $nf} {incr finger} {
         lappend gates [expr {$first + $finger * $pitch}]
     }
-    set columns [list [expr {$first - $half - $gate_to_contact}]]
+    set columns [list [expr {$first - $half - $offset}]]
     foreach x $gates {
-        lappend columns [expr {$x + $half + $gate_to_contact}]
+        lappend columns [expr {$x + $half + $offset}]
     }
 
     # HEIGHT IN THE ZONE

@@ -35,4 +35,22 @@ test device-5 {a column's contacts are set once} -body {
     scdoze::contacts MN1 0 0.62 0.78
 } -returnCodes error -match glob -result {*has had its contacts set by MN1 0 already*}
 
+test device-6 {narrow devices in a chain have contacts at their columns, 0.57 um apart} -body {
+    fresh probe_narrow 6
+    scdoze::nmos MN1 -w 0.15 -site 2 -bottom 0.745
+    scdoze::nmos MN2 -w 0.15 -after MN1 -bottom 0.745
+    set found {}
+    foreach index {0 1} device {MN1 MN1} {
+        lappend found [scdoze::um [scdoze::col $device $index]] [expr {"ndiffc" in [layers_at [scdoze::col $device $index] 0.82]}]
+    }
+    lappend found [scdoze::um [scdoze::col MN2 1]] [expr {"ndiffc" in [layers_at [scdoze::col MN2 1] 0.82]}]
+} -result {0.915 1 1.485 1 2.055 1}
+
+test device-7 {a narrow device's column can lose its contact} -body {
+    fresh probe_narrow_none 6
+    scdoze::nmos MN1 -w 0.15 -site 2 -bottom 0.745
+    scdoze::contacts MN1 1 none
+    layers_at [scdoze::col MN1 1] 0.82
+} -result {ndiff}
+
 finish_tests
