@@ -5,12 +5,13 @@ scdoze::cell scdoze_rdcsff_1 49 -kind always-on
 # n-well, which the tie on site 29 holds at VDDAO.
 
 # COLUMNS TO THE RIGHT OF THE CORE, IN UM
-#   S  13.28-16.64  SAVE stacks, with the balloon at the end:
-#                   N  bb [MN17 SAVE] s2 [MN18 qi] VSS [MN16 qb] s1 [MN15 SAVE]
-#                      b [MN13 bb] VSS [MN14 b] bb
+#   S  13.28-16.64  stacks that write the balloon, then the balloon:
+#                   N  bb [MN17 SAVE] s2 [MN18 qi] VSS [MN16 qb] s1
+#                      [MN15 SAVE] b [MN13 bb] VSS [MN14 b] bb
 #                   P  b [MP13 bb] VDDAO [MP14 b] bb
-#   R  17.12-19.46  RESTORE stacks:
-#                   N  qb [MN21 RESTORE] r2 [MN22 b] VSS [MN20 bb] r1 [MN19 RESTORE] qi
+#   R  17.12-19.46  stacks that write the slave:
+#                   N  qb [MN21 RESTORE] r2 [MN22 b] VSS [MN20 bb] r1
+#                      [MN19 RESTORE] qi
 #   F  19.97-21.41  slave clear, N  qi [MN24 off] VSS [MN25 off] qb
 #   V  21.89-23.33  its inverter on VDD:
 #                   N  off [MN23 VDD] c1 [MN26 VDD] VSS
@@ -24,9 +25,9 @@ scdoze::cell scdoze_rdcsff_1 49 -kind always-on
 #   poly 2.40   bb from MN13 to the bb drain of MN17; bb from the balloon's
 #               bb drain to MN20
 #   poly t4     off from MN24 and MN25 to the clear inverter
-#   t4          gate contacts of SAVE, RESTORE and qi; RESTORE; b inside the
+#   t4          gate contacts of S, R and MN18; the R gates; b inside the
 #               balloon
-#   t5          SAVE
+#   t5          the S gates
 #   pt          qb over the balloon to R and F
 #   low         qi from the core's qi drop to MN18, R and F (Metal2)
 # The balloon walls off Metal1 between n and p, so qb crosses it on pt and
@@ -87,7 +88,8 @@ aovia [col MP23 1] 2.84
 # BALLOON
 # b and bb run from the N drains up to the P drains. Inside, b reaches the
 # MN14/MP14 gate on t4 and bb the MN13/MP13 gate on 2.10, each contact
-# standing clear of the other's drain.
+# standing clear of the other's drain. The planted fault retention_node_cut
+# deletes the contact and wire of b on t4.
 column MN13 MP13
 column MN14 MP14
 m1 [col MN15 1] [y n] [col MN15 1] 2.92
@@ -100,7 +102,7 @@ pcont $bb_gate 2.10 v
 m1 $bb_gate 2.10 [col MN14 1] 2.10
 
 # qb: a poly branch from the core's MN10/MP12 gate passes under the Q column
-# and over the short SAVE and qi gates into MN16. A contact left of MN17
+# and over the short MN17 and MN18 gates into MN16. A contact left of MN17
 # takes it up to pt, which drops to the MN21 and MN25 drains.
 set qb_up [expr {[col MN10 1] + 0.445}]
 extend MN16 1.95
@@ -139,24 +141,24 @@ extend MN20 2.40
 poly [gate MN14] 1.95 [gate MN22] 1.95
 extend MN22 1.95
 
-# SAVE: contacts on t4 beside the gates, joined on t5
-set save_left [expr {[gate MN17] + 0.085}]
-set save_right [expr {[gate MN15] - 0.085}]
-foreach x [list $save_left $save_right] device {MN17 MN15} {
+# SAVE: the S gates, contacts on t4 beside them, joined on t5
+set contact_mn17 [expr {[gate MN17] + 0.085}]
+set contact_mn15 [expr {[gate MN15] - 0.085}]
+foreach x [list $contact_mn17 $contact_mn15] device {MN17 MN15} {
     extend $device [y t4]
     pcont $x [y t4] v
     m1 $x [y t4] $x [y t5]
 }
-pin SAVE [expr {$save_left - 0.08}] [expr {[y t5] - 0.08}] \
-    [expr {$save_right + 0.08}] [expr {[y t5] + 0.08}]
+pin SAVE [expr {$contact_mn17 - 0.08}] [expr {[y t5] - 0.08}] \
+    [expr {$contact_mn15 + 0.08}] [expr {[y t5] + 0.08}]
 
-# RESTORE: contacts and the pin on t4
-set restore_left [expr {[gate MN21] + 0.085}]
+# RESTORE: the R gates, contacts and the pin on t4
+set contact_mn21 [expr {[gate MN21] + 0.085}]
 extend MN21 [y t4]
-pcont $restore_left [y t4] v
+pcont $contact_mn21 [y t4] v
 extend MN19 [y t4]
 pcont [gate MN19] [y t4]
-pin RESTORE [expr {$restore_left - 0.08}] [expr {[y t4] - 0.08}] \
+pin RESTORE [expr {$contact_mn21 - 0.08}] [expr {[y t4] - 0.08}] \
     [expr {[gate MN19] + 0.13}] [expr {[y t4] + 0.08}]
 
 # off: the MN24 and MN25 gates on one poly bar to a contact left of the
