@@ -153,7 +153,7 @@ A keeper that turns off while its node is armed would need the inverse of each s
 
 ## Layout and timing views
 
-The layout source cells/scdoze_dcsff_1/scdoze_dcsff_1.tcl places the 26 devices on 28 sites of the kit's row, 13.44 by 3.78 um, 50.80 um². sg13g2_dfrbp_1 is 52.62 um². `signoff run signoff/scdoze.toml` on this layout passed drc, abutment, lvs, pex, lef, original, logic, liberty and arcs at tt and ss. It gave 15.9 fF of extracted wiring and dcsff_still = 0.
+The layout source cells/scdoze_dcsff_1/scdoze_dcsff_1.tcl calls scdoze::dcsff_core in tcl/dcsff.tcl, which places the 26 devices on 28 sites of the kit's row, 13.44 by 3.78 um, 50.80 um². scdoze_rdcsff_1 places the same core with the same procedure. sg13g2_dfrbp_1 is 52.62 um². `signoff run signoff/scdoze.toml` on this layout passed drc, abutment, lvs, pex, lef, original, logic, liberty and arcs at tt and ss. It gave 15.9 fF of extracted wiring and dcsff_still = 0.
 
 The Liberty files in lib/ were written by char/char.tcl from the extracted netlist (`make lib`). At the first point of each table (18.6 ps input slew and, for delays, 1 fF on Q), against the kit's Liberty of sg13g2_dfrbp_1:
 
