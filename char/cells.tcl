@@ -3,7 +3,9 @@ namespace eval cells {
     # comparison run. Outputs of a flop give the state they show (IQ or IQN),
     # outputs of the other kinds their Liberty function. A rail passes through
     # the cell unused and is held at vdd. A switch's switched supply gives its
-    # pin and the function under which it is off.
+    # pin and the function under which it is off. A retention flop is a flop
+    # with a backup supply and save and restore pins, which are held at 0
+    # wherever the flop's own figures are taken.
     variable cells {
         scdoze_dcsff_1 {
             kind flop
@@ -13,6 +15,19 @@ namespace eval cells {
             outputs {Q IQ}
             ties {}
             power VDD
+            ground VSS
+        }
+        scdoze_rdcsff_1 {
+            kind retention
+            footprint rdcsff
+            clock CLK
+            data D
+            outputs {Q IQ}
+            ties {}
+            save SAVE
+            restore RESTORE
+            power VDD
+            backup VDDAO
             ground VSS
         }
         sg13g2_dfrbp_1 {
@@ -46,7 +61,7 @@ namespace eval cells {
             switched {VDD SLEEP}
         }
     }
-    variable kinds {flop isolation switch}
+    variable kinds {flop retention isolation switch}
 }
 
 proc cells::get {name} {
@@ -64,12 +79,13 @@ proc cells::roles {name cell} {
         error "$name: kind is not one of $kinds"
     }
     set keys {footprint outputs power ground}
-    if {[dict get $cell kind] eq "flop"} {
+    if {[clocked $cell]} {
         lappend keys clock data ties
     } else {
         lappend keys inputs rails
     }
     switch [dict get $cell kind] {
+        retention {lappend keys save restore backup}
         isolation {lappend keys enable}
         switch {lappend keys switched}
     }
@@ -79,13 +95,16 @@ proc cells::roles {name cell} {
         }
     }
     set roles [list {*}[dict keys [dict get $cell outputs]] [dict get $cell power] [dict get $cell ground]]
-    if {[dict get $cell kind] eq "flop"} {
+    if {[clocked $cell]} {
         lappend roles [dict get $cell clock] [dict get $cell data] {*}[dict keys [dict get $cell ties]]
     } else {
         lappend roles {*}[dict get $cell inputs] {*}[dict get $cell rails]
     }
     if {[dict get $cell kind] eq "switch"} {
         lappend roles [lindex [dict get $cell switched] 0]
+    }
+    if {[dict get $cell kind] eq "retention"} {
+        lappend roles [dict get $cell save] [dict get $cell restore] [dict get $cell backup]
     }
     if {[llength [lsort -unique $roles]] != [llength $roles]} {
         error "$name: the description gives a port two roles"
@@ -108,7 +127,7 @@ proc cells::check {name ports} {
             error "$name: char/cells.tcl names $role, which is no port of the netlist"
         }
     }
-    if {[dict get $cell kind] eq "flop"} {
+    if {[clocked $cell]} {
         dict for {pin state} [dict get $cell outputs] {
             if {$state ni {IQ IQN}} {
                 error "$name: output $pin is $state, not IQ or IQN"
@@ -133,6 +152,20 @@ proc cells::check {name ports} {
         }
     }
     return $cell
+}
+
+# Whether the cell is a flop, plain or with retention.
+proc cells::clocked {cell} {
+    expr {[dict get $cell kind] in {flop retention}}
+}
+
+# The pins that a retention flop holds at 0 outside its own save and restore
+# runs.
+proc cells::controls {cell} {
+    if {[dict get $cell kind] ne "retention"} {
+        return {}
+    }
+    return [list [dict get $cell save] [dict get $cell restore]]
 }
 
 # LOGIC

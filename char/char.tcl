@@ -71,7 +71,7 @@ proc char::area {path cell} {
 
 # The pool tasks of one cell at one corner, by part.
 proc char::tasks {context parts} {
-    if {[dict get $context cell kind] eq "flop"} {
+    if {[cells::clocked [dict get $context cell]]} {
         return [flop_tasks $context $parts]
     }
     return [logic_tasks $context $parts]
@@ -79,7 +79,7 @@ proc char::tasks {context parts} {
 
 # The figures of one cell at one corner from the pool's results.
 proc char::figures {context results area} {
-    if {[dict get $context cell kind] eq "flop"} {
+    if {[cells::clocked [dict get $context cell]]} {
         return [flop_figures $context $results $area]
     }
     return [logic_figures $context $results $area]
@@ -90,6 +90,27 @@ proc char::code {levels} {
     join [dict values $levels] ""
 }
 
+# The input levels of a flop's leakage states, in the order of its clock,
+# data, save and restore pins. A retention flop takes save and restore only
+# with the clock low, and one at a time.
+proc char::leakage_states {cell} {
+    set states {}
+    foreach clock_level {0 1} {
+        foreach data_level {0 1} {
+            if {[dict get $cell kind] ne "retention"} {
+                lappend states [list $clock_level $data_level]
+                continue
+            }
+            foreach controls {{0 0} {1 0} {0 1}} {
+                if {!$clock_level || $controls eq {0 0}} {
+                    lappend states [list $clock_level $data_level {*}$controls]
+                }
+            }
+        }
+    }
+    return $states
+}
+
 proc char::flop_tasks {context parts} {
     set cell [dict get $context cell]
     set clock [dict get $cell clock]
@@ -97,21 +118,20 @@ proc char::flop_tasks {context parts} {
     set prefix "[dict get $context name]/[dict get $context corner name]"
     set tasks {}
     if {"leakage" in $parts} {
-        foreach clock_level {0 1} {
-            foreach data_level {0 1} {
-                foreach stored {0 1} {
-                    lappend tasks $prefix/leakage_$clock_level$data_level$stored \
-                        [list measure::leakage $context $clock_level $data_level $stored]
-                }
+        set measure [expr {[dict get $cell kind] eq "retention" ? "measure::retention_leakage" : "measure::leakage"}]
+        foreach levels [leakage_states $cell] {
+            foreach stored {0 1} {
+                lappend tasks $prefix/leakage_[join $levels ""]$stored [list $measure $context {*}$levels $stored]
             }
         }
     }
     if {"capacitance" in $parts} {
-        foreach pin [list $clock $data] {
+        foreach pin [list $clock $data {*}[cells::controls $cell]] {
+            set measure [expr {$pin in [cells::controls $cell] ? "measure::control_capacitance" : "measure::capacitance"}]
             foreach other {0 1} {
                 foreach stored {0 1} {
                     lappend tasks $prefix/capacitance_${pin}_$other$stored \
-                        [list measure::capacitance $context $pin $other $stored]
+                        [list $measure $context $pin $other $stored]
                 }
             }
         }
@@ -150,16 +170,21 @@ proc char::flop_figures {context results area} {
     set clock [dict get $cell clock]
     set data [dict get $cell data]
     set prefix "[dict get $context name]/[dict get $context corner name]"
+    set controls [cells::controls $cell]
     set figures [dict create area $area leakage {}]
     foreach key [lsort [dict keys $results $prefix/leakage_*]] {
-        regexp {_(\d)(\d)(\d)$} $key - clock_level data_level stored
-        set levels [list $clock $clock_level $data $data_level]
+        set digits [split [lindex [split $key _] end] ""]
+        set levels {}
+        foreach pin [list $clock $data {*}$controls] level [lrange $digits 0 end-1] {
+            lappend levels $pin $level
+        }
+        set stored [lindex $digits end]
         dict for {pin state} [dict get $cell outputs] {
             lappend levels $pin [measure::shows $context $pin $stored]
         }
         dict lappend figures leakage [list $levels [dict get $results $key]]
     }
-    foreach pin [list $clock $data] other_pin [list $data $clock] {
+    foreach pin [list $clock $data {*}$controls] {
         set capacitance {rise {} fall {}}
         set energies {}
         foreach key [lsort [dict keys $results $prefix/capacitance_${pin}_*]] {
@@ -169,8 +194,11 @@ proc char::flop_figures {context results area} {
                 dict lappend capacitance $edge [lindex [dict get $result $edge] 0]
             }
             # Internal energy of an input is stated where no output moves.
-            if {$pin eq $data || $other == $stored} {
-                set levels [list $other_pin $other]
+            # Save and restore have none: what a pulse draws hangs on whether
+            # the balloon already holds Q, and no when condition can name the
+            # balloon.
+            if {$pin eq $data || ($pin eq $clock && $other == $stored)} {
+                set levels [list [expr {$pin eq $clock ? $data : $clock}] $other]
                 dict for {output state} [dict get $cell outputs] {
                     lappend levels $output [measure::shows $context $output $stored]
                 }

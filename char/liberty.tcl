@@ -268,7 +268,9 @@ proc liberty::passive_lines {energies what} {
 # pin), energy (by input pin), delays ({pin {rise rows fall rows}}, each row by
 # slew of {delay transition energy} by load), constraints ({setup {rise rows fall rows} hold ...},
 # rows by data slew and columns by clock slew) and pulse ({high values low
-# values} by clock slew). Tables that are missing are left out.
+# values} by clock slew). Tables that are missing are left out. A retention
+# flop adds its backup supply and its save and restore pins, which are on the
+# backup supply and have neither timing nor internal energy.
 proc liberty::flop {name cell figures} {
     variable slews
     variable loads
@@ -281,9 +283,17 @@ proc liberty::flop {name cell figures} {
     if {$area <= 0} {
         error "$name area is $area, not above 0"
     }
+    set retention [expr {[dict get $cell kind] eq "retention"}]
     set lines [list "  cell ($name) \{" "    area : $area;" "    cell_footprint : \"[dict get $cell footprint]\";"]
+    if {$retention} {
+        lappend lines "    retention_cell : \"[dict get $cell footprint]\";"
+    }
     lappend lines {*}[leakage_lines [dict get $figures leakage] $name]
     lappend lines "    pg_pin ($power) \{" "      pg_type : primary_power;" "      voltage_name : \"VDD\";" "    \}"
+    if {$retention} {
+        set backup [dict get $cell backup]
+        lappend lines "    pg_pin ($backup) \{" "      pg_type : backup_power;" "      voltage_name : \"$backup\";" "    \}"
+    }
     lappend lines "    pg_pin ($ground) \{" "      pg_type : primary_ground;" "      voltage_name : \"VSS\";" "    \}"
     lappend lines "    ff (IQ,IQN) \{" "      clocked_on : \"$clock\";" "      next_state : \"$data\";" "    \}"
 
@@ -339,12 +349,27 @@ proc liberty::flop {name cell figures} {
             lappend lines "      \}"
         }
     }
-    lappend lines "    \}" "  \}"
+    lappend lines "    \}"
+
+    # SAVE AND RESTORE
+    if {$retention} {
+        foreach role {save restore} {
+            set pin [dict get $cell $role]
+            lappend lines "    pin ($pin) \{" "      direction : \"input\";" "      retention_pin ($role, \"0\");" \
+                "      related_power_pin : \"$backup\";" "      related_ground_pin : \"$ground\";" "      max_transition : 2.5074;"
+            if {![dict exists $figures capacitance $pin]} {
+                error "$name $pin has no capacitance"
+            }
+            lappend lines {*}[capacitance_lines [dict get $figures capacitance $pin] "$name $pin"]
+            lappend lines "    \}"
+        }
+    }
+    lappend lines "  \}"
     return $lines
 }
 
 proc liberty::cell {name cell figures} {
-    if {[dict get $cell kind] eq "flop"} {
+    if {[dict get $cell kind] in {flop retention}} {
         return [flop $name $cell $figures]
     }
     return [logic $name $cell $figures]
@@ -354,6 +379,9 @@ proc liberty::cell {name cell figures} {
 # through the cell has none.
 proc liberty::supplies {cell} {
     set supplies [list [dict get $cell power] [dict get $cell ground]]
+    if {[dict exists $cell backup]} {
+        lappend supplies [dict get $cell backup]
+    }
     if {[dict exists $cell switched]} {
         lappend supplies [lindex [dict get $cell switched] 0]
     }

@@ -28,17 +28,19 @@ proc measure::settle {context load} {
     return $time
 }
 
-# The input pins that a deck drives.
+# The input pins that a deck drives. A retention flop's save and restore pins
+# are driven only where a run gives them a wave, and are held at 0 otherwise.
 proc measure::inputs {context} {
     set cell [dict get $context cell]
-    if {[dict get $cell kind] eq "flop"} {
+    if {[cells::clocked $cell]} {
         return [list [dict get $cell clock] [dict get $cell data]]
     }
     return [dict get $cell inputs]
 }
 
-# The DC supplies of a deck and their levels (0 or 1): the power pin, the
-# rails and a switch's switched supply, with held overriding.
+# The DC supplies of a deck and their levels (0 or 1): the power pin, a
+# retention flop's backup supply, the rails and a switch's switched supply,
+# with held overriding.
 #
 # The switched supply (VDD of the header) is held by a source at vdd, or at
 # 0 V where held says so. A source settles at once, where a large capacitor
@@ -50,6 +52,9 @@ proc measure::inputs {context} {
 proc measure::supplies {context held} {
     set cell [dict get $context cell]
     set levels [dict create [dict get $cell power] 1]
+    if {[dict exists $cell backup]} {
+        dict set levels [dict get $cell backup] 1
+    }
     if {[dict exists $cell rails]} {
         foreach pin [dict get $cell rails] {
             dict set levels $pin 1
@@ -88,6 +93,14 @@ proc measure::deck {context title waves loads control {held {}}} {
         }
         lassign [dict get $waves $pin] level edges
         dict set sources $pin [spice::pwl $level $edges 0 $vdd]
+    }
+    foreach pin [cells::controls $cell] {
+        if {[dict exists $waves $pin]} {
+            lassign [dict get $waves $pin] level edges
+            dict set sources $pin [spice::pwl $level $edges 0 $vdd]
+        } else {
+            dict set sources $pin 0
+        }
     }
     set loading {}
     foreach pin [dict keys [outputs $context]] {
@@ -170,32 +183,25 @@ proc measure::delays {context slew load} {
         lappend control {*}$lines
         lappend names {*}$measured
     }
-    set supply v[spice::node [dict get $cell power]]
     set windows [list a [expr {$first - $ramp / 2 - 10e-12}] [expr {$release - [spice::ramp $quick] / 2 - 50e-12}] \
         b [expr {$second - $ramp / 2 - 10e-12}] [expr {$stop - 1e-12}]]
     foreach {tag from to} $windows {
-        lappend control [format "meas tran e%s integ i(%s) from=%.9g to=%.9g" $tag $supply $from $to]
-        lappend control [format "meas tran i%s find i(%s) at=%.9g" $tag $supply $to]
-        lappend names e$tag i$tag
+        lappend control {*}[supply_measures $context $tag $from $to {}]
+        lappend names {*}[supply_names $context $tag {}]
     }
     set waves [dict create [dict get $cell clock] $clock [dict get $cell data] $data]
     set text [pool::simulate [deck $context "delay at slew $slew load $load" $waves [all_loads $context $load] $control]]
     set values [spice::results $text $names]
     set energies {}
     foreach {tag from to} $windows {
-        dict set energies $tag [supplied $values $tag [expr {$to - $from}] $vdd]
+        dict set energies $tag [supply_energy $context $values $tag [expr {$to - $from}] {}]
     }
     return [edge_figures $context $values $first $second $energies $load]
 }
 
-# Energy that the supply gave over a window, less its standing current.
-proc measure::supplied {values tag window vdd} {
-    expr {-$vdd * ([dict get $values e$tag] - [dict get $values i$tag] * $window)}
-}
-
 # {pin {rise {delay transition energy} fall {...}}} from a delay run's
 # measures. Each output must stand within 10% of its rail before each measured
-# edge and at the end. The energy of an edge is what the supply gave, less
+# edge and at the end. The energy of an edge is what the supplies gave, less
 # the load's CV2 of each output that rose, shared among the outputs.
 proc measure::edge_figures {context values first second energies load} {
     set vdd [dict get $context vdd]
@@ -238,13 +244,9 @@ proc measure::edge_figures {context values first second energies load} {
 # until the cell has settled, less the standing current over it.
 proc measure::capacitance {context pin other stored} {
     variable quick
-    variable light
     set cell [dict get $context cell]
-    set vdd [dict get $context vdd]
     set clock [dict get $cell clock]
     set data [dict get $cell data]
-    set ramp [spice::ramp $quick]
-    set window [expr {$ramp + 3e-9}]
     if {$pin eq $clock} {
         # Store the value, set D, then move the clock with D as given.
         set waves [dict create $clock [list 0 [list [list 0.5e-9 $quick] [list 1.5e-9 $quick] \
@@ -258,28 +260,67 @@ proc measure::capacitance {context pin other stored} {
         set waves [dict create $clock [list 0 $clock_edges] $data [list $stored [list [list 3e-9 $quick] [list 7e-9 $quick]]]]
     }
     set start [expr {$pin eq $clock ? 0 : $stored}]
+    set title "capacitance of $pin, other input $other, stored $stored"
+    return [pin_charge $context $title $pin $start $waves]
+}
+
+# Charge over swing and supply energy of a pin's edges at 3 and 7 ns, the
+# first leaving start, in a deck driven by waves: {rise {farads joules} fall
+# {...}}. Each window runs from the start of the edge until the cell has
+# settled, less the standing currents over it.
+proc measure::pin_charge {context title pin start waves} {
+    variable quick
+    variable light
+    set vdd [dict get $context vdd]
+    set ramp [spice::ramp $quick]
+    set window [expr {$ramp + 3e-9}]
     set stop [expr {7e-9 + $window}]
     set node [spice::node $pin]
     set control [list [tran $stop]]
-    set supply v[spice::node [dict get $cell power]]
+    set names {}
     foreach {tag time} {a 3e-9 b 7e-9} {
         set from [expr {$time - $ramp / 2 - 10e-12}]
         set to [expr {$from + $window}]
         lappend control [format "meas tran q%s integ i(v%s) from=%.6g to=%.6g" $tag $node $from $to]
         lappend control [format "meas tran i%s find i(v%s) at=%.6g" $tag $node $to]
-        lappend control [format "meas tran e%s integ i(%s) from=%.6g to=%.6g" $tag $supply $from $to]
-        lappend control [format "meas tran s%s find i(%s) at=%.6g" $tag $supply $to]
+        # The supplies' windows are written to the same six digits as the pin's.
+        lappend control {*}[supply_measures $context $tag [format %.6g $from] [format %.6g $to] {}]
+        lappend names q$tag i$tag {*}[supply_names $context $tag {}]
     }
-    set title "capacitance of $pin, other input $other, stored $stored"
     set text [pool::simulate [deck $context $title $waves [all_loads $context $light] $control]]
-    set values [spice::results $text {qa ia qb ib ea sa eb sb}]
+    set values [spice::results $text $names]
     set result {}
     dict for {edge farads} [charges $values $start $window $vdd] {
         set tag [expr {($edge eq "rise") != $start ? "a" : "b"}]
-        set joules [supplied [dict create e$tag [dict get $values e$tag] i$tag [dict get $values s$tag]] $tag $window $vdd]
-        dict set result $edge [list $farads $joules]
+        dict set result $edge [list $farads [supply_energy $context $values $tag $window {}]]
     }
     return $result
+}
+
+# Charge over swing and supply energy of a retention flop's save or restore
+# pin, as for pin_charge, with the clock low, D at other and the value stored
+# and saved. The value is saved by a first pulse on the save pin, so neither
+# measured edge moves the balloon or the slave.
+proc measure::control_capacitance {context pin other stored} {
+    variable quick
+    set cell [dict get $context cell]
+    set clock [dict get $cell clock]
+    set data [dict get $cell data]
+    set save [dict get $cell save]
+    if {$pin ni [cells::controls $cell]} {
+        error "$pin is no save or restore pin of [dict get $context name]"
+    }
+    set waves [dict create $clock [list 0 [list [list 0.5e-9 $quick] [list 1.5e-9 $quick]]] \
+        $data [list $stored [expr {$other == $stored ? {} : [list [list 1.75e-9 $quick]]}]]]
+    set saving [list [list 2e-9 $quick] [list 2.5e-9 $quick]]
+    if {$pin eq $save} {
+        dict set waves $save [list 0 [list {*}$saving [list 3e-9 $quick] [list 7e-9 $quick]]]
+    } else {
+        dict set waves $save [list 0 $saving]
+        dict set waves $pin [list 0 [list [list 3e-9 $quick] [list 7e-9 $quick]]]
+    }
+    set title "capacitance of $pin, $data $other, stored and saved $stored"
+    return [pin_charge $context $title $pin 0 $waves]
 }
 
 # {rise farads fall farads} from the charge that the pin's source gave over
@@ -306,9 +347,7 @@ proc measure::charges {values start window swing} {
 # point loses, or whose power hangs on gmin, fails.
 proc measure::leakage {context clock_level data_level stored} {
     variable quick
-    variable light
     set cell [dict get $context cell]
-    set vdd [dict get $context vdd]
     set clock [dict get $cell clock]
     set data [dict get $cell data]
     set clock_edges [list [list 0.5e-9 $quick]]
@@ -317,25 +356,72 @@ proc measure::leakage {context clock_level data_level stored} {
     }
     set data_edges [expr {$data_level == $stored ? {} : [list [list 2.5e-9 $quick]]}]
     set waves [dict create $clock [list 0 $clock_edges] $data [list $stored $data_edges]]
-    set loads [all_loads $context $light]
     set title "leakage, $clock=$clock_level $data=$data_level stored $stored"
+    return [held_power $context $title $waves [dict create $clock $clock_level $data $data_level] $stored]
+}
+
+# Static power of a retention flop with the clock, D, save and restore pins
+# and the stored value given. The balloon holds the stored value in every
+# state: the transient stores it with the clock, saves it with the clock low,
+# raises the clock again if the state has it high, and only then moves D and
+# raises the save or restore pin that the state holds high. Save and restore
+# high together, or either with the clock high, is no state of the cell.
+proc measure::retention_leakage {context clock_level data_level save_level restore_level stored} {
+    variable quick
+    set cell [dict get $context cell]
+    set clock [dict get $cell clock]
+    set data [dict get $cell data]
+    set save [dict get $cell save]
+    set restore [dict get $cell restore]
+    if {($save_level && $restore_level) || ($clock_level && ($save_level || $restore_level))} {
+        error "$save=$save_level $restore=$restore_level with $clock=$clock_level is no state of the cell"
+    }
+    set clock_edges [list [list 0.5e-9 $quick] [list 1.5e-9 $quick]]
+    if {$clock_level} {
+        lappend clock_edges [list 3.5e-9 $quick]
+    }
+    set save_edges [list [list 2e-9 $quick]]
+    if {!$save_level} {
+        lappend save_edges [list 3e-9 $quick]
+    }
+    set waves [dict create $clock [list 0 $clock_edges] \
+        $data [list $stored [expr {$data_level == $stored ? {} : [list [list 4.5e-9 $quick]]}]] \
+        $save [list 0 $save_edges] \
+        $restore [list 0 [expr {$restore_level ? [list [list 4e-9 $quick]] : {}}]]]
+    set levels [dict create $clock $clock_level $data $data_level $save $save_level $restore $restore_level]
+    set title "leakage, [join [lmap {pin level} $levels {string cat $pin = $level}]] stored $stored"
+    return [held_power $context $title $waves $levels $stored]
+}
+
+# The power from every source, at gmin 1e-15, with the inputs held at levels
+# after a transient driven by waves has brought the cell to the stored value.
+proc measure::held_power {context title waves levels stored} {
+    variable light
+    set cell [dict get $context cell]
+    set vdd [dict get $context vdd]
+    set loads [all_loads $context $light]
     set text [pool::simulate [deck $context $title $waves $loads [list [tran 10e-9] "wrnodev nodes.txt"]]]
     spice::check $text
     set nodes [nodesets [file join [pool::folder] nodes.txt]]
 
-    set levels [dict create $clock $clock_level $data $data_level]
     set watch {}
-    set sources [list [dict get $cell power] [dict get $cell data] [dict get $cell clock] {*}[dict keys [dict get $cell ties]]]
-    foreach pin $sources {
-        set level [expr {$pin eq [dict get $cell power] ? 1 :
-            [dict exists $levels $pin] ? [dict get $levels $pin] : [dict get $cell ties $pin]}]
+    dict for {pin level} [supplies $context {}] {
+        lappend watch [format "(%.6g) * i(v%s)" [expr {$level * $vdd}] [spice::node $pin]]
+    }
+    foreach pin [list [dict get $cell data] [dict get $cell clock] {*}[cells::controls $cell]] {
+        lappend watch [format "(%.6g) * i(v%s)" [expr {[dict get $levels $pin] * $vdd}] [spice::node $pin]]
+    }
+    dict for {pin level} [dict get $cell ties] {
         lappend watch [format "(%.6g) * i(v%s)" [expr {$level * $vdd}] [spice::node $pin]]
     }
     set prints [list "let watts = -([join $watch { + }])" "print watts"]
     foreach pin [dict keys [outputs $context]] {
         lappend prints "let level_[spice::node $pin] = v([spice::node $pin])" "print level_[spice::node $pin]"
     }
-    set statics [dict create $clock [list $clock_level {}] $data [list $data_level {}]]
+    set statics {}
+    dict for {pin level} $levels {
+        dict set statics $pin [list $level {}]
+    }
     set control [list op {*}$prints "option gmin=1e-15" op {*}$prints]
     set deck [deck $context "$title, operating point" $statics $loads $control]
     set deck [string map [list "\n.control\n" "\n[join $nodes \n]\n.control\n"] $deck]

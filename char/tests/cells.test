@@ -60,7 +60,7 @@ test check-9 {a function that reads a pin other than an input fails} {
 
 test check-10 {an unknown kind fails} {
     with_cell odd {kind latch footprint odd} {
-        fails {cells::check odd {A}} "odd: kind is not one of flop isolation switch"
+        fails {cells::check odd {A}} "odd: kind is not one of flop retention isolation switch"
     }
 } ok
 
@@ -73,6 +73,39 @@ test check-11 {a description without its switched supply fails} {
 test check-12 {a port given two roles fails} {
     with_cell odd {kind isolation footprint odd inputs {A ISO} enable ISO outputs {X A} power VDDAO ground VSS rails {VDDAO}} {
         fails {cells::check odd {A ISO X VDDAO VSS}} "odd: the description gives a port two roles"
+    }
+} ok
+
+test check-13 {the retention flop fits its schematic's ports, with save and restore held outside their own runs} {
+    set cell [cells::check scdoze_rdcsff_1 {Q CLK D RESTORE SAVE VDD VDDAO VSS}]
+    list [dict get $cell backup] [cells::clocked $cell] [cells::controls $cell] \
+        [cells::clocked [cells::get scdoze_dcsff_1]] [cells::controls [cells::get scdoze_dcsff_1]] \
+        [cells::clocked [cells::get scdoze_iso0_1]]
+} {VDDAO 1 {SAVE RESTORE} 1 {} 0}
+
+test check-14 {a retention netlist without SAVE fails} {
+    fails {cells::check scdoze_rdcsff_1 {Q CLK D RESTORE VDD VDDAO VSS}} "scdoze_rdcsff_1: char/cells.tcl names SAVE, which is no port of the netlist"
+} ok
+
+test check-15 {a retention netlist with a port more fails} {
+    fails {cells::check scdoze_rdcsff_1 {Q CLK D RESTORE SAVE VDD VDDAO VSS RESET_B}} "scdoze_rdcsff_1: port RESET_B of the netlist has no role in char/cells.tcl"
+} ok
+
+test check-16 {a retention description without its backup supply fails} {
+    with_cell odd {kind retention footprint odd clock CLK data D outputs {Q IQ} ties {} save SAVE restore RESTORE power VDD ground VSS} {
+        fails {cells::check odd {Q CLK D RESTORE SAVE VDD VSS}} "odd: the description has no backup"
+    }
+} ok
+
+test check-17 {a retention description whose restore pin is its save pin fails} {
+    with_cell odd {kind retention footprint odd clock CLK data D outputs {Q IQ} ties {} save SAVE restore SAVE power VDD backup VDDAO ground VSS} {
+        fails {cells::check odd {Q CLK D SAVE VDD VDDAO VSS}} "odd: the description gives a port two roles"
+    }
+} ok
+
+test check-18 {a retention output of another state fails} {
+    with_cell odd {kind retention footprint odd clock CLK data D outputs {Q (D)} ties {} save SAVE restore RESTORE power VDD backup VDDAO ground VSS} {
+        fails {cells::check odd {Q CLK D RESTORE SAVE VDD VDDAO VSS}} "odd: output Q is (D), not IQ or IQN"
     }
 } ok
 

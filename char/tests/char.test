@@ -193,4 +193,85 @@ test main-9 {a header netlist that ngspice refuses fails every task, and writes 
     removeDirectory char_out
 } -result {1 1 0}
 
+# THE RETENTION FLOP
+
+# At tt only, on a grid of two slews and two loads and one constraint slew,
+# so that the run takes about a minute.
+test main-10 {the retention flop gets its Liberty attributes, flop tables, capacitances and leakage} -constraints ngspice -setup {
+    schematic scdoze_rdcsff_1
+    set out [makeDirectory retention_out]
+    set grids [list $liberty::slews $liberty::loads $liberty::constraint_slews]
+    set liberty::slews {0.0186e-9 0.6408e-9}
+    set liberty::loads {0.001e-12 0.108e-12}
+    set liberty::constraint_slews {0.0186e-9}
+    set here [pwd]
+    cd $root
+} -body {
+    char::main [list -config [file join $cases corners tt_only.toml] -netlist [file join [temporaryDirectory] {{cell}.spice}] \
+        -lef [file join $cases {{cell}.lef}] -out $out -runs [file join $out runs] -jobs 2 scdoze_rdcsff_1]
+    set channel [open [file join $out scdoze_tt_1p20V_25C.lib]]
+    set library [libread::parse [read $channel]]
+    close $channel
+    set flop [libread::child $library cell scdoze_rdcsff_1]
+    set q [libread::child $flop pin Q]
+    set clock [libread::child $flop pin CLK]
+    set data [libread::child $flop pin D]
+    set ff [libread::child $flop ff]
+    set arc [libread::timing $q CLK rising_edge]
+    set delays [concat {*}[libread::values [libread::child $arc cell_rise]] {*}[libread::values [libread::child $arc cell_fall]]]
+    set setup [libread::values [libread::child [libread::timing $data CLK setup_rising] rise_constraint]]
+    set hold [libread::values [libread::child [libread::timing $data CLK hold_rising] fall_constraint]]
+    set pulse [libread::values [libread::child [libread::timing $clock CLK min_pulse_width] rise_constraint]]
+    set capacitances [lmap pin {CLK D SAVE RESTORE} {attribute [libread::child $flop pin $pin] capacitance}]
+    set leakage [leakages $flop]
+    list [attribute $flop area] [attribute $flop retention_cell] \
+        [lmap pin {SAVE RESTORE} {dict get [libread::child $flop pin $pin] attributes retention_pin}] \
+        [lmap pin {SAVE RESTORE} {attribute [libread::child $flop pin $pin] related_power_pin}] \
+        [lmap pin {VDD VDDAO VSS} {attribute [libread::child $flop pg_pin $pin] pg_type}] \
+        [lmap pin {CLK D Q} {attribute [libread::child $flop pin $pin] related_power_pin}] \
+        [attribute $ff clocked_on] [attribute $ff next_state] [attribute $q function] \
+        [llength $delays] [expr {[tcl::mathfunc::min {*}$delays] > 0.02 && [tcl::mathfunc::max {*}$delays] < 2}] \
+        [llength [libread::children $q internal_power]] \
+        [expr {[lindex $setup 0 0] > -0.5 && [lindex $setup 0 0] < 1 && [lindex $hold 0 0] > -0.5 && [lindex $hold 0 0] < 1}] \
+        [expr {[lindex $pulse 0 0] > 0 && [lindex $pulse 0 0] < 1}] \
+        [lmap value $capacitances {expr {$value > 0.0005 && $value < 0.02}}] \
+        [dict size $leakage] [llength [lsearch -all -regexp [dict keys $leakage] {(^|&)SAVE&RESTORE&}]] \
+        [llength [lsearch -all -regexp [dict keys $leakage] {^CLK.*&(SAVE|RESTORE)&}]] \
+        [expr {[attribute $flop cell_leakage_power] > 10 && [attribute $flop cell_leakage_power] < 10000}]
+} -cleanup {
+    cd $here
+    lassign $grids liberty::slews liberty::loads liberty::constraint_slews
+    removeFile scdoze_rdcsff_1.spice
+    removeDirectory retention_out
+} -result {72.576 rdcsff {{save 0} {restore 0}} {VDDAO VDDAO} {primary_power backup_power primary_ground} {VDD VDD VDD} CLK D IQ 8 1 1 1 1 {1 1 1 1} 16 0 0 1}
+
+test main-11 {a retention netlist whose ports miss SAVE fails, and writes no Liberty} -setup {
+    set out [makeDirectory char_out]
+} -body {
+    lassign [characterise_cells [file join $cases rdcsff_no_save.spice] $out scdoze_rdcsff_1] status output
+    list $status [string match "*char: scdoze_rdcsff_1: char/cells.tcl names SAVE, which is no port of the netlist*" $output] \
+        [llength [glob -nocomplain -directory $out *.lib]]
+} -cleanup {
+    removeDirectory char_out
+} -result {1 1 0}
+
+test main-12 {a garbled retention netlist fails with the line, and writes no Liberty} -setup {
+    set out [makeDirectory char_out]
+} -body {
+    lassign [characterise_cells [file join $cases rdcsff_garbled.spice] $out scdoze_rdcsff_1] status output
+    list $status [string match "*rdcsff_garbled.spice:4: unparsed line: b SAVE s1 VSS*" $output] \
+        [llength [glob -nocomplain -directory $out *.lib]]
+} -cleanup {
+    removeDirectory char_out
+} -result {1 1 0}
+
+test main-13 {a missing netlist of the retention flop fails with its name, and writes no Liberty} -setup {
+    set out [makeDirectory char_out]
+} -body {
+    lassign [characterise_cells [file join $cases absent_{cell}.spice] $out scdoze_rdcsff_1] status output
+    list $status [string match "*char: no netlist *absent_scdoze_rdcsff_1.spice*" $output] [llength [glob -nocomplain -directory $out *.lib]]
+} -cleanup {
+    removeDirectory char_out
+} -result {1 1 0}
+
 cleanupTests

@@ -161,7 +161,7 @@ test delays-deck-1 {the first edge's energy window ends before the clock's next 
 } -body {
     catch {measure::delays $context 0.6408e-9 0.3e-12}
     regexp -line {^vclk clk 0 pwl\((.*)\)$} $::captured - points
-    regexp -line {^meas tran ea integ \S+ from=\S+ to=(\S+)$} $::captured - end
+    regexp -line {^meas tran wa_vdd integ \S+ from=\S+ to=(\S+)$} $::captured - end
     # The clock stands high from the top of each rise to the start of the next
     # fall; the last fall starts at the second last such point.
     set times [lmap {time volts} $points {set time}]
@@ -177,8 +177,8 @@ test delays-deck-1 {the first edge's energy window ends before the clock's next 
 
 # CHARGE
 
-test supplied-1 {energy from the supply, less its standing current over the window} {
-    format %.4g [measure::supplied {ea -2e-15 ia -1e-7} a 2e-9 1.2]
+test flop-energy-1 {energy from the flop's supply, less its standing current over the window} {
+    format %.4g [measure::supply_energy $context {wa_vdd -2e-15 ca_vdd -1e-7} a 2e-9 {}]
 } 2.16e-15
 
 test charges-1 {charge over swing, less the standing current, on each edge} {
@@ -337,6 +337,127 @@ test logic-leakage-1 {the off header leaks into VDD held at 0 V, the on header i
 test logic-leakage-2 {the clamp's rail VDD is held at vdd in every state} {
     regexp -line {^vvdd vdd 0 1.2$} [leakage_deck $clamp {A 0 ISO 1}]
 } 1
+
+# RETENTION FLOPS
+
+proc retention_context {} {
+    set corner [dict create name tt process tt vdd 1.2 temp 25 lib lib/x_tt_1p20V_25C.lib]
+    set ports {Q CLK D RESTORE SAVE VDD VDDAO VSS}
+    return [measure::context rd [cells::check scdoze_rdcsff_1 $ports] $ports none.spice $corner]
+}
+
+set retention [retention_context]
+
+# The first deck that a script writes, caught before it runs.
+proc first_deck {script} {
+    rename pool::simulate saved_simulate
+    proc pool::simulate {deck} {
+        set ::captured $deck
+        error "captured"
+    }
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) $::cases/kit
+    set ::captured ""
+    catch {uplevel 1 $script}
+    set ::env(PDK_ROOT) $saved
+    rename pool::simulate {}
+    rename saved_simulate pool::simulate
+    return $::captured
+}
+
+# The times of a source's PWL points at mid-rail and above, in ns.
+proc high_points {deck node} {
+    regexp -line "^v$node $node 0 pwl\\((.*)\\)\$" $deck - points
+    set found {}
+    foreach {time volts} $points {
+        if {$volts > 0.6} {
+            lappend found [format %.3f [expr {$time * 1e9}]]
+        }
+    }
+    return $found
+}
+
+test retention-supplies-1 {the backup supply is held at vdd beside VDD} {
+    measure::supplies $retention {}
+} {VDD 1 VDDAO 1}
+
+test retention-energy-1 {the retention flop's energy is that of VDD and VDDAO together} {
+    format %.4g [measure::supply_energy $retention {wa_vdd -2e-15 ca_vdd 0 wa_vddao -1e-15 ca_vddao 0} a 2e-9 {}]
+} 3.6e-15
+
+test retention-leakage-1 {save and restore high together fail} {
+    fails {measure::retention_leakage $retention 0 0 1 1 0} "SAVE=1 RESTORE=1 with CLK=0 is no state of the cell"
+} ok
+
+test retention-leakage-2 {save with the clock high fails} {
+    fails {measure::retention_leakage $retention 1 0 1 0 0} "SAVE=1 RESTORE=0 with CLK=1 is no state of the cell"
+} ok
+
+test retention-leakage-3 {restore with the clock high fails} {
+    fails {measure::retention_leakage $retention 1 1 0 1 1} "SAVE=0 RESTORE=1 with CLK=1 is no state of the cell"
+} ok
+
+test retention-leakage-4 {the value is saved with the clock low, the clock rises again, and only then D moves} {
+    set deck [first_deck {measure::retention_leakage $retention 1 0 0 0 1}]
+    list [high_points $deck clk] [high_points $deck save] [high_points $deck d] [regexp -line {^vrestore restore 0 pwl\(0.000000e\+00 0\)$} $deck]
+} {{0.542 1.458 3.542} {2.042 2.958} {0.000 4.458} 1}
+
+test retention-leakage-5 {a restore state raises RESTORE after the save pulse, and SAVE stays low} {
+    set deck [first_deck {measure::retention_leakage $retention 0 1 0 1 0}]
+    list [high_points $deck restore] [high_points $deck save] [high_points $deck clk]
+} {4.042 {2.042 2.958} {0.542 1.458}}
+
+test retention-leakage-6 {the operating point takes the power of both supplies and of every input} -setup {
+    rename pool::simulate saved_simulate
+    proc pool::simulate {deck} {
+        if {[regexp {operating point} $deck]} {
+            set ::captured $deck
+            error "captured"
+        }
+        return "ok"
+    }
+    rename measure::nodesets saved_nodesets
+    proc measure::nodesets {path} {
+        return {}
+    }
+    rename pool::folder saved_folder
+    proc pool::folder {} {
+        return .
+    }
+    set saved $env(PDK_ROOT)
+    set env(PDK_ROOT) $cases/kit
+} -body {
+    catch {measure::retention_leakage $retention 0 1 1 0 1}
+    list [regexp -line {^let watts = -\(\(1.2\) \* i\(vvdd\) \+ \(1.2\) \* i\(vvddao\) \+ \(1.2\) \* i\(vd\) \+ \(0\) \* i\(vclk\) \+ \(1.2\) \* i\(vsave\) \+ \(0\) \* i\(vrestore\)\)$} $::captured] \
+        [regexp -line {^vsave save 0 pwl\(0.000000e\+00 1.2\)$} $::captured]
+} -cleanup {
+    set env(PDK_ROOT) $saved
+    rename pool::simulate {}
+    rename saved_simulate pool::simulate
+    rename measure::nodesets {}
+    rename saved_nodesets measure::nodesets
+    rename pool::folder {}
+    rename saved_folder pool::folder
+} -result {1 1}
+
+test retention-capacitance-1 {restore's edges at 3 and 7 ns come after a save pulse with the clock low} {
+    set deck [first_deck {measure::control_capacitance $retention RESTORE 1 0}]
+    list [high_points $deck restore] [high_points $deck save] [high_points $deck clk] [high_points $deck d] \
+        [regexp -all -line {^meas tran w[ab]_vddao integ} $deck] [regexp -all -line {^meas tran w[ab]_vdd integ} $deck]
+} {{3.042 6.958} {2.042 2.458} {0.542 1.458} 1.792 2 2}
+
+test retention-capacitance-2 {save's own first pulse stores the value before its measured edges} {
+    high_points [first_deck {measure::control_capacitance $retention SAVE 0 0}] save
+} {2.042 2.458 3.042 6.958}
+
+test retention-capacitance-3 {a pin other than save or restore fails} {
+    fails {measure::control_capacitance $retention CLK 0 0} "CLK is no save or restore pin of rd"
+} ok
+
+test retention-deck-1 {save and restore are held at 0 where a run gives them no wave} {
+    set deck [first_deck {measure::delays $retention 18.6e-12 1e-15}]
+    list [regexp -line {^vsave save 0 0$} $deck] [regexp -line {^vrestore restore 0 0$} $deck] [regexp -line {^vvddao vddao 0 1.2$} $deck]
+} {1 1 1}
 
 # NGSPICE
 

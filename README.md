@@ -51,9 +51,22 @@ The isolation clamp and the header switch are combinational, and char/cells.tcl 
 - The header's VDD is held by a source at vdd, so that it settles at once and the switched domain's load stays out of the cell's figures. Only the leakage state with SLEEP at 1 holds VDD at 0 V, as in deep standby, so that it includes the off current of the header.
 - The clamp's VDD passes through the cell unused. It is held at vdd and has no pg_pin.
 
+The retention flop scdoze_rdcsff_1 is characterised as a flop, with SAVE and RESTORE held at 0 and VDDAO at vdd in every run of CLK and D. Its Liberty marks it `retention_cell : "rdcsff"`, with VDDAO as its backup_power pg_pin and SAVE and RESTORE as retention pins (`retention_pin (save, "0")` and `(restore, "0")`) on VDDAO. Its figures differ from those of scdoze_dcsff_1 as follows.
+
+- Energies are summed over VDD and VDDAO, because the PMOS bodies of the core sit on VDDAO.
+- SAVE and RESTORE have a capacitance and nothing else. It is taken with CLK low, D at 0 and at 1, and the stored value saved by an earlier SAVE pulse, so that neither measured edge moves the balloon or the slave. They have no timing arcs and no internal energy, because what a pulse draws depends on whether the balloon already holds Q, and a `when` condition cannot name the balloon.
+- Leakage is taken with both supplies at vdd and the balloon holding the stored value, in the 16 states below. SAVE and RESTORE together, or either of them with CLK high, is not a state in which the cell is used. The transient before each operating point stores the value with CLK, saves it with CLK low, raises CLK again where the state has it high, and only then moves D and raises SAVE or RESTORE.
+
+| CLK | SAVE | RESTORE | D | Stored value |
+|---|---|---|---|---|
+| 0 | 0 | 0 | 0, 1 | 0, 1 |
+| 0 | 1 | 0 | 0, 1 | 0, 1 |
+| 0 | 0 | 1 | 0, 1 | 0, 1 |
+| 1 | 0 | 0 | 0, 1 | 0, 1 |
+
 Before a cell has a layout, `tclsh char/netlist.tcl cells/CELL/CELL.cdl build/schematic/CELL.spice` writes its schematic as an ngspice netlist for `-netlist`.
 
-char/tests holds the characteriser's unit tests (`tclsh char/tests/all.tcl`). A few of them run ngspice on the schematics of scdoze_dcsff_1, scdoze_iso0_1 and scdoze_hdrsw_1.
+char/tests holds the characteriser's unit tests (`tclsh char/tests/all.tcl`). A few of them run ngspice on the schematics of scdoze_dcsff_1, scdoze_iso0_1, scdoze_hdrsw_1 and scdoze_rdcsff_1.
 
 ## Layout of the repository
 
