@@ -187,14 +187,16 @@ schematic, and ran ngspice decks on the schematic at tt and ss.
        tt and 810 pA at ss at VDD = 120 mV (the most slice_supply_off allows), and up to 5.5 uA
        while VDD falls.
      - medium
-     - Proposed: stacked 0.15/0.13 NMOS and a 0.15/0.13 PMOS in the inverter and 0.15 um MN24 and
-       MN25 (27 pA at tt and 101 pA at ss at 120 mV in the reviewer's run). Not taken into this
-       first layout; see signoff/pending.
-     - slice bench, not built yet.
+     - Stacked 0.15/0.13 NMOS and a 0.15/0.13 PMOS in the inverter and 0.15 um MN24 and MN25
+       (27 pA at tt and 101 pA at ss at 120 mV in the reviewer's run), taken into the schematic
+       and the layout.
+     - retention bench (the slave still clears); the charge over a slow VDD fall comes with the
+       slice bench, not built yet.
    * - 16
      - The clear adds 38 pW of deep-standby power at tt (0.21 of sg13g2_dfrbp_1 against 0.14
        without it), which puts the stretch row retention_standby_power_stretch (0.15) out of reach,
        and about 45 pW of leakage in active mode (1.11 of sg13g2_dfrbp_1 at tt, limit 1.3).
      - low
-     - Accepted for now; finding 15's sizing gives 0.151 at tt in the reviewer's run.
-     - retention and flops benches.
+     - Accepted for now. With finding 15's sizing the retention bench on the extracted netlist
+       gives 0.160 at tt, still over the stretch row, which gates nothing.
+     - retention bench; flops bench for the active-mode leakage, not built yet.
