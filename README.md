@@ -1,6 +1,6 @@
 # scdoze
 
-scdoze is a small standard-cell library for the IHP SG13G2 process. It lets the column slice of a single-slope ADC read-out hold its 10-bit code while the slice's logic supply is switched off. The plan has change-sensing flip-flops (plain, with reset, and with a balloon retention latch on an always-on supply), header switches, isolation clamps and always-on buffers and fillers. Three cells are built so far: scdoze_dcsff_1, a rising-edge D flip-flop in the kit's rows; scdoze_hdrsw_1, a PMOS header switch from the always-on supply VDDAO to the switched VDD; and scdoze_iso0_1, an isolation clamp to 0 on VDDAO. The last two sit in always-on rows, whose n-well is tied to VDDAO through a Metal3 VDDAO track in every cell. Every cell is drawn by our own Tcl, characterised by our own ngspice runs and judged by `signoff`. doc/ has a note on each cell.
+scdoze is a small standard-cell library for the IHP SG13G2 process. It lets the column slice of a single-slope ADC read-out hold its 10-bit code while the slice's logic supply is switched off. The plan has change-sensing flip-flops (plain, with reset, and with a balloon retention latch on an always-on supply), header switches, isolation clamps and always-on buffers and fillers. Four cells are built so far: scdoze_dcsff_1, a rising-edge D flip-flop in the kit's rows; scdoze_rdcsff_1, the same flip-flop with a balloon retention latch on the always-on supply VDDAO; scdoze_hdrsw_1, a PMOS header switch from VDDAO to the switched VDD; and scdoze_iso0_1, an isolation clamp to 0 on VDDAO. The last three sit in always-on rows, whose n-well is tied to VDDAO through a Metal3 VDDAO track in every cell. Every cell is drawn by our own Tcl, characterised by our own ngspice runs and judged by `signoff`. doc/ has a note on each cell.
 
 ## Tools
 
@@ -76,7 +76,7 @@ char/tests holds the characteriser's unit tests (`tclsh char/tests/all.tcl`). A 
 | char/ | the characteriser and its tests |
 | lib/ | Liberty at the typical and slow corners, written by the characteriser |
 | lef/ | LEF abstracts, written by Magic |
-| tcl/ | the layout procedures (namespace scdoze), the cell builder tcl/build.tcl that Magic runs, and their tests in tcl/tests |
+| tcl/ | the layout procedures (namespace scdoze), the core of the dual change-sensing flip-flop that two cells share (tcl/dcsff.tcl), the cell builder tcl/build.tcl that Magic runs, and their tests in tcl/tests |
 | benches/ | ngspice benches of the specification's rows and our own, the probes behind the cell notes, and their tests in benches/tests |
 | tests/cases/ | netlists and inputs that our tests run on; tests/known_misses lists the cases that fail and do not fail CI |
 | tests/faults/ | planted faults: patches that signoff applies to a copy of the project, each of which must make one check fail |
