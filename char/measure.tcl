@@ -880,34 +880,11 @@ proc measure::arc_figures {context output sense values first second energies loa
 # other inputs at the levels of side: {rise {farads joules} fall {...}}.
 proc measure::input_charge {context pin side} {
     variable quick
-    variable light
-    set vdd [dict get $context vdd]
-    set ramp [spice::ramp $quick]
-    set window [expr {$ramp + 3e-9}]
     set waves [dict create $pin [list 0 [list [list 3e-9 $quick] [list 7e-9 $quick]]]]
     dict for {other level} $side {
         dict set waves $other [list $level {}]
     }
-    set node [spice::node $pin]
-    set control [list [tran [expr {7e-9 + $window}]]]
-    set names {}
-    foreach {tag time} {a 3e-9 b 7e-9} {
-        set from [expr {$time - $ramp / 2 - 10e-12}]
-        set to [expr {$from + $window}]
-        lappend control [format "meas tran q%s integ i(v%s) from=%.6g to=%.6g" $tag $node $from $to]
-        lappend control [format "meas tran i%s find i(v%s) at=%.6g" $tag $node $to]
-        lappend control {*}[supply_measures $context $tag $from $to {}]
-        lappend names q$tag i$tag {*}[supply_names $context $tag {}]
-    }
-    set title "capacitance of $pin at [liberty::when $side]"
-    set text [pool::simulate [deck $context $title $waves [all_loads $context $light] $control]]
-    set values [spice::results $text $names]
-    set result {}
-    dict for {edge farads} [charges $values 0 $window $vdd] {
-        set tag [expr {$edge eq "rise" ? "a" : "b"}]
-        dict set result $edge [list $farads [supply_energy $context $values $tag $window {}]]
-    }
-    return $result
+    return [pin_charge $context "capacitance of $pin at [liberty::when $side]" $pin 0 $waves]
 }
 
 # Static power from every source with the inputs at levels, from two
