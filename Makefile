@@ -8,7 +8,7 @@ CONFIG   := signoff/scdoze.toml
 JOBS     ?= $(shell nproc)
 KIT_FLOP := sg13g2_dfrbp_1
 
-.PHONY: all layout extract lib verilog views views-lef views-lib unit test clean
+.PHONY: all layout extract lib verilog views views-lef views-lib rails unit test clean
 .DELETE_ON_ERROR:
 
 all: layout extract lib verilog
@@ -55,12 +55,21 @@ views-lef: $(CELLS:%=build/lef/%.lef)
 	mkdir -p lef
 	cp $^ lef/
 
+# RAIL CHECK
+
+# Every cell is checked before the target fails, so one run lists them all.
+rails: $(CELLS:%=build/gds/%.gds)
+	@status=0; for cell in $(CELLS); do \
+		klayout -b -r checks/rails.py -rd gds=build/gds/$$cell.gds -rd cell=$$cell || status=1; \
+	done; exit $$status
+
 # TESTS
 
 unit:
 	tclsh char/tests/all.tcl
 	tclsh benches/tests/all.tcl
 	tclsh tcl/tests/all.tcl
+	tclsh checks/tests/all.tcl
 
 test: all unit
 	@echo "signoff/pending:"

@@ -10,7 +10,7 @@ scdoze is a small standard-cell library for the IHP SG13G2 process. It lets the 
 | Magic | layout from the cell sources, LEF |
 | netgen | LVS, through `signoff` |
 | ngspice | characterisation and benches |
-| KLayout | the kit's DRC deck, through `signoff` |
+| KLayout | the kit's DRC deck, through `signoff`, and our rail check |
 | OpenROAD | a test that the header's views define a power switch (`define_power_switch_cell`) |
 | Tcl 8.6 with tcllib and tcltest | our layout procedures, characteriser, benches and unit tests |
 | IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to /opt/pdk) |
@@ -25,6 +25,8 @@ ngspice runs on the IHP models need `PDK=ihp-sg13g2`. The Makefile sets it, beca
     make test     # the above, our unit tests, then signoff run signoff/scdoze.toml
 
 `make` stops at the first failure. `JOBS` sets the number of ngspice workers of the characteriser (default: the number of cores).
+
+`make rails` runs our rail check, checks/rails.py in KLayout, on every built GDS. It fails on any drawing or pin shape of Metal2 to TopMetal2 whose area overlaps a band 0.22 um either side of a row edge, and names the cell, layer and box. `make unit` runs the same check on each cell of `CELLS` through checks/tests.
 
 `make test` prints signoff/pending before the sign-off run. That file lists, one row each, what is not met or not built yet. signoff ends with a verdict line, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
@@ -78,6 +80,7 @@ char/tests holds the characteriser's unit tests (`tclsh char/tests/all.tcl`). A 
 | lef/ | LEF abstracts, written by Magic |
 | tcl/ | the layout procedures (namespace scdoze), the core of the dual change-sensing flip-flop that two cells share (tcl/dcsff.tcl), the cell builder tcl/build.tcl that Magic runs, and their tests in tcl/tests |
 | benches/ | ngspice benches of the specification's rows and our own, the probes behind the cell notes, and their tests in benches/tests |
+| checks/ | our own layout checks and their tests in checks/tests |
 | tests/cases/ | netlists and inputs that our tests run on; tests/known_misses lists the cases that fail and do not fail CI |
 | tests/faults/ | planted faults: patches that signoff applies to a copy of the project, each of which must make one check fail |
 | doc/ | a note per cell, and the project's design review table |
