@@ -1,0 +1,5 @@
+* Flops bench hand check: 2 fF from D to VSS in place of a flop; Q follows D
+.subckt scdoze_dataload_1 Q CLK D VDD VSS
+C1 D VSS 2f
+E1 Q VSS D VSS 1
+.ends
