@@ -394,11 +394,9 @@ proc flops::clock_to_q {setup cell} {
     set slew [dict get $setup slew]
     set vdd [dict get $setup vdd]
     set half [half $setup]
-    set waves [dict create clock [list 0 [list {0.5e-9} {1.5e-9} {5e-9} {8e-9} {12e-9}]] \
-        data [list 0 [list {2e-9} {9e-9}]]]
-    dict for {role wave} $waves {
-        dict set waves $role [list 0 [lmap time [lindex $wave 1] {list $time $slew}]]
-    }
+    set clock [lmap time {0.5e-9 1.5e-9 5e-9 8e-9 12e-9} {list $time $slew}]
+    set data [lmap time {2e-9 9e-9} {list $time $slew}]
+    set waves [dict create clock [list 0 $clock] data [list 0 $data]]
     set stop 15e-9
     set control {}
     lappend control [tran $setup $stop]
@@ -476,7 +474,6 @@ proc flops::capture {setup cell task kind edge race reference gap} {
     set waves [dict create clock [list 0 $clock_edges] data [list $stored $data_edges]]
 
     lassign [dict values [pins $setup]] clock_pin data_pin
-    set high [measure::shows {cell {outputs {Q IQ}}} Q $expected]
     set control [list [tran $setup $stop]]
     lappend control [format "meas tran clock_pin when v(%s)=%.6g rise=1 td=%.9g" $clock_pin $half $begin]
     lappend control [format "meas tran data_pin when v(%s)=%.6g %s=1 td=%.9g" $data_pin $half \
@@ -486,12 +483,12 @@ proc flops::capture {setup cell task kind edge race reference gap} {
     set optional {}
     if {$stored != $expected} {
         lappend control [format "meas tran q_cross when v(q)=%.6g %s=last td=%.9g" $half \
-            [expr {$high ? "rise" : "fall"}] $begin]
+            [expr {$expected ? "rise" : "fall"}] $begin]
         lappend names q_cross
         lappend optional q_cross
     } else {
         lappend control [format "meas tran q_far %s v(q) from=%.9g to=%.9g" \
-            [expr {$high ? "min" : "max"}] $begin [expr {$stop - 1e-12}]]
+            [expr {$expected ? "min" : "max"}] $begin [expr {$stop - 1e-12}]]
         lappend names q_far
     }
     set title "$kind [expr {$edge ? "rise" : "fall"}] $race, gap $gap"
@@ -835,8 +832,9 @@ proc flops::prepare {options} {
             fail "activity $percent is not a whole percent from 0 to 100"
         }
     }
+    # signoff sets OMP_NUM_THREADS to 1, which nproc would obey
     if {![info exists jobs]} {
-        set jobs [expr {[catch {exec nproc} cores] ? 1 : $cores}]
+        set jobs [expr {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} cores] ? 1 : $cores}]
     }
     if {![string is integer -strict $jobs] || $jobs < 1} {
         fail "-jobs $jobs is not a whole number of 1 or more"
