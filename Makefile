@@ -7,11 +7,12 @@ CORNERS  := tt_1p20V_25C ss_1p08V_125C
 CONFIG   := signoff/scdoze.toml
 JOBS     ?= $(shell nproc)
 KIT_FLOP := sg13g2_dfrbp_1
+DRIVER   := sg13g2_buf_1
 
-.PHONY: all layout extract lib verilog views views-lef views-lib unit test clean
+.PHONY: all layout extract lib verilog plot views views-lef views-lib unit test clean
 .DELETE_ON_ERROR:
 
-all: layout extract lib verilog
+all: layout extract lib verilog plot
 
 # LAYOUT
 
@@ -29,7 +30,7 @@ layout: $(VIEWS)
 # EXTRACTION
 
 extract: layout
-	signoff extract $(CONFIG) $(CELLS) $(KIT_FLOP)
+	signoff extract $(CONFIG) $(CELLS) $(KIT_FLOP) $(DRIVER)
 
 # CHARACTERISATION
 
@@ -46,6 +47,21 @@ views-lib: lib verilog
 	mkdir -p lib
 	cp build/lib/*.lib lib/
 	for cell in $(CELLS); do cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
+
+# ENERGY PLOT
+
+FLOPS_NETLISTS := $(foreach cell,$(CELLS) $(KIT_FLOP) $(DRIVER),build/extracted/$(cell).spice)
+
+plot: build/flops/energy_tt.png build/flops/energy_ss.png
+
+build/flops/energy_tt.png: FLOPS_CORNER := -corner tt -temp 25 -vdd 1.2
+build/flops/energy_ss.png: FLOPS_CORNER := -corner ss -temp 125 -vdd 1.08
+
+build/flops/energy_%.png: extract benches/flops.tcl benches/energy.gp
+	@mkdir -p build/flops
+	tclsh benches/flops.tcl -netlist "$(FLOPS_NETLISTS)" $(FLOPS_CORNER) -parts energy -jobs $(JOBS) \
+		-dir build/flops/$* >build/flops/$*.log 2>&1 || { tail -n 20 build/flops/$*.log; exit 1; }
+	gnuplot -e "data='build/flops/$*/energy.dat'; output='$@'; corner='$*'" benches/energy.gp
 
 # COMMITTED VIEWS
 

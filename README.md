@@ -13,18 +13,19 @@ scdoze is a small standard-cell library for the IHP SG13G2 process. It lets the 
 | KLayout | the kit's DRC deck, through `signoff` |
 | OpenROAD | a test that the header's views define a power switch (`define_power_switch_cell`) |
 | Tcl 8.6 with tcllib and tcltest | our layout procedures, characteriser, benches and unit tests |
+| gnuplot | the flops bench's plot of energy against data activity (Debian package `gnuplot-nox`) |
 | IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to /opt/pdk) |
 
-Tcl and tcllib come from Debian's `tcl` and `tcllib` packages. Debian has no package named tcltest, so the nearest served one is used: tcltest ships in `libtcl8.6`, which `tcl` pulls in. `.ci/run` installs these with apt-get where they are missing. The other tools must already be on PATH, and `.ci/run` stops with the name of any that is not.
+Tcl and tcllib come from Debian's `tcl` and `tcllib` packages. Debian has no package named tcltest, so the nearest served one is used: tcltest ships in `libtcl8.6`, which `tcl` pulls in. gnuplot comes from `gnuplot-nox`. `.ci/run` installs these with apt-get where they are missing. The other tools must already be on PATH, and `.ci/run` stops with the name of any that is not.
 
 ngspice runs on the IHP models need `PDK=ihp-sg13g2`. The Makefile sets it, because on some machines `PDK` defaults to another kit.
 
 ## Building and testing
 
-    make          # layout, extraction, Liberty and Verilog specify blocks of every cell
+    make          # layout, extraction, Liberty and Verilog specify blocks of every cell, the flops energy plot
     make test     # the above, our unit tests, then signoff run signoff/scdoze.toml
 
-`make` stops at the first failure. `JOBS` sets the number of ngspice workers of the characteriser (default: the number of cores).
+`make` stops at the first failure. `JOBS` sets the number of ngspice workers of the characteriser and the flops bench (default: the number of cores).
 
 `make test` prints signoff/pending before the sign-off run. That file lists, one row each, what is not met or not built yet. signoff ends with a verdict line, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
@@ -67,6 +68,42 @@ The retention flop scdoze_rdcsff_1 is characterised as a flop, with SAVE and RES
 Before a cell has a layout, `tclsh char/netlist.tcl cells/CELL/CELL.cdl build/schematic/CELL.spice` writes its schematic as an ngspice netlist for `-netlist`.
 
 char/tests holds the characteriser's unit tests (`tclsh char/tests/all.tcl`). A few of them run ngspice on the schematics of scdoze_dcsff_1, scdoze_iso0_1, scdoze_hdrsw_1 and scdoze_rdcsff_1.
+
+## Flops bench
+
+benches/flops.tcl measures our flip-flops beside sg13g2_dfrbp_1 on their extracted netlists, at each corner that signoff gives it (`signoff sim signoff/scdoze.toml flops --corner tt`). It also runs standalone, for example on schematic netlists in a sizing study:
+
+    tclsh benches/flops.tcl -netlist "build/extracted/scdoze_dcsff_1.spice build/extracted/sg13g2_dfrbp_1.spice build/extracted/sg13g2_buf_1.spice" \
+        -corner tt -temp 25 -vdd 1.2 -dir build/flops/study -parts energy
+
+Every cell whose name matches scdoze_\*dcsff\*_N is measured, unless `-flops` names the cells. A figure's name starts with the cell's name less `scdoze_` and the drive (dcsff_e0_ratio), and the kit flop's with `kit_`. `-kit` and `-driver` name the kit flop and the driver cell. `-kit ""` leaves out the kit and the ratios, and `-driver ideal` drives the timing runs with straight ramps of `-slew` ns. `-parts` takes any of energy, timing and leakage, `-activities` a list of percentages, `-load` the load on Q in fF, `-step` the longest time step in ns and `-jobs` the number of ngspice workers.
+
+Q carries 5 fF, and the kit's Q_N is left open. VDD and VDDAO are supplies at vdd whose energy counts. RESET_B is tied to the flop's VDD, and SAVE and RESTORE to VSS. Any other pin stops the bench.
+
+The figures are defined as follows.
+
+- Energy per cycle: CLK and D are driven by sg13g2_buf_1 cells, each on a supply source of its own, from ideal sources with 60 ps slews (20-80%). The same deck holds a second pair of buffers on the same sources with no load. A flop's energy is what its own supplies and its two buffers give over 200 counted cycles at 100 MHz, less what the unloaded pair gives, over 200.
+- Four settle cycles store the start level. In the counted cycles D changes a quarter period after the rising edge, in exactly round(200 a) cycles for activity a, from 0 to 100% in steps of 10%. The cycles are picked by a Fisher-Yates selection from a 16-bit Galois LFSR (polynomial 0xB400, seed 0xACE1, 16 shifts a draw). Q must show D's level after five of the counted edges.
+- The 0% step runs with D = Q = 0 and with D = Q = 1. Its ratio is the greater of the two, each over the kit's run at the same level. energy.dat and the e0_fj figures give the greater energy.
+- Clock-to-Q is taken with the same drivers and one flop per deck, from 50% of the CLK pin to 50% of Q, for a rising and a falling Q with D set 3 ns before the edge and held 4 ns after it. The slower edge counts.
+- Setup and hold of each D edge follow the characteriser's definition, with the gap taken between the 50% crossings at the flop's pins: the least gap at which the flop stores with at most 10% more clock-to-Q than with a gap of 3 ns, the greater of the switching and the standing race. The gap between the sources is bisected in 12 steps from -0.6 to 2 ns. The greater of the two D edges counts.
+- Leakage is the DC power from the flop's supplies in each of the 8 states of CLK, D and the stored value, at gmin 1e-15, after a transient that stores the value. The figure is the mean of the states.
+
+| Figure | Value |
+|---|---|
+| e0_ratio, e100_ratio | energy per cycle at 0% and 100% activity over the kit's |
+| e_peak_ratio | greatest ratio of the eleven steps |
+| cq_ratio | slower clock-to-Q over the kit's |
+| dq_ratio | greater setup plus slower clock-to-Q, over the same sum for the kit |
+| hold_excess_ps | greater hold less the kit's, in ps |
+| leak_ratio | mean leakage over the kit's |
+| e0_fj, e100_fj, cq_ps, setup_ps, hold_ps, leak_pw | the figures themselves, also for the kit |
+
+The loaded buffer dissipates a little more than the unloaded one, so the energy of a pin lies just above its C V^2. 2 fF on CLK comes out at 3.05 fJ per cycle at tt, against 2.88 fJ (test hand_clock_load).
+
+The energy decks leave ngspice's trtol at its default, and the timing and leakage decks use the characteriser's options. Every transient has a maximum step of 1 ns. A tenth of it changed no verdict and moved no figure by more than 0.2% at tt and 0.3% at ss (the bench standalone with `-step 0.1` on build/extracted, against `signoff sim signoff/scdoze.toml flops` at each corner). benches/tests/flops.test reruns one energy point and one clock-to-Q with a tenth of the step.
+
+`make` writes energy.dat and a plot of energy per cycle against activity for each corner into build/flops/ (energy_tt.png and energy_ss.png).
 
 ## Layout of the repository
 
