@@ -12,16 +12,16 @@ MP1 pc CLK VDD VDD sg13_lv_pmos m=1 w=850.00n l=130.00n ng=1
 * DCS-1, ARMED BY A RISING D
 MP2 a1 qi pc VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
 MP3 dcs1 db a1 VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-MN1 dcs1 qi VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
+MN1 dcs1 qi VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MN2 dcs1 db VSS VSS sg13_lv_nmos m=1 w=220.00n l=500.00n ng=1
 MP13 dcs1b dcs1 VDD VDD sg13_lv_pmos m=1 w=150.00n l=130.00n ng=1
 MN14 dcs1b dcs1 VSS VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
 MN11 dcs1 dcs1b sr1 VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
 
 * DCS-2, ARMED BY A FALLING D
-MP4 a2 qb pc VDD sg13_lv_pmos m=1 w=700.00n l=130.00n ng=1
+MP4 a2 qb pc VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
 MP5 dcs2 D a2 VDD sg13_lv_pmos m=1 w=900.00n l=130.00n ng=1
-MN3 dcs2 qb VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
+MN3 dcs2 qb VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MN4 dcs2 D VSS VSS sg13_lv_nmos m=1 w=220.00n l=1.000u ng=1
 MP14 dcs2b dcs2 VDD VDD sg13_lv_pmos m=1 w=150.00n l=130.00n ng=1
 MN15 dcs2b dcs2 VSS VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
@@ -30,8 +30,8 @@ MN12 dcs2 dcs2b sr2 VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
 * SLAVE SET AND RESET, EACH WITH ITS OWN CLOCK FOOT
 MN5 sr1 CLK VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
 MN6 qb dcs1 sr1 VSS sg13_lv_nmos m=1 w=800.00n l=130.00n ng=1
-MN13 sr2 CLK VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
-MN7 qi dcs2 sr2 VSS sg13_lv_nmos m=1 w=800.00n l=130.00n ng=1
+MN13 sr2 CLK VSS VSS sg13_lv_nmos m=1 w=600.00n l=130.00n ng=1
+MN7 qi dcs2 sr2 VSS sg13_lv_nmos m=1 w=900.00n l=130.00n ng=1
 
 * SLAVE LATCH, PULL-UPS OPENED BY THEIR OWN DCS NODE WHILE CLK IS HIGH
 MN8 qb qi VSS VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
@@ -39,7 +39,7 @@ MP6 k1 qi VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
 MP7 qb dcs1 k1 VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
 MP8 qb CLK k1 VDD sg13_lv_pmos m=1 w=150.00n l=130.00n ng=1
 MN9 qi qb VSS VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
-MP9 k2 qb VDD VDD sg13_lv_pmos m=1 w=600.00n l=130.00n ng=1
+MP9 k2 qb VDD VDD sg13_lv_pmos m=1 w=450.00n l=130.00n ng=1
 MP10 qi dcs2 k2 VDD sg13_lv_pmos m=1 w=600.00n l=130.00n ng=1
 MP11 qi CLK k2 VDD sg13_lv_pmos m=1 w=150.00n l=130.00n ng=1
 
