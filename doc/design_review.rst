@@ -200,3 +200,56 @@ schematic, and ran ngspice decks on the schematic at tt and ss.
      - Accepted for now. With finding 15's sizing the retention bench on the extracted netlist
        gives 0.160 at tt, still over the stretch row, which gates nothing.
      - retention bench; flops bench for the active-mode leakage, not built yet.
+
+Cases from a second reading of the plan
+---------------------------------------
+
+Cases 22 to 24 were found by reading the plan and the specification, without simulation. Each was
+checked against the plan as it stands and against the repository. The plan's own second round
+(findings 17 to 21 of the plan's review) comes with the two-row retention flip-flop and the
+header's discharge device, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - A RESTORE that can pull the slave to one value only passes both retention rows when the
+       slave happens to power up at the other value, and a saved value that equals the power-up
+       state is "restored" without the balloon. Mismatch samples help only where one of them
+       flips the power-up state.
+     - high
+     - The retention bench writes the opposite value into the slave with a clock edge after VDD
+       returns and before RESTORE, for both saved values. signoff runs the same deck for every
+       mismatch sample, so the samples do the same. This was in the bench before the case was
+       filed (the edge at 330 ns of benches/retention.sp).
+     - benches/tests/retention.test, tests restore_no_one and restore_no_one_wake_one (a RESTORE
+       that writes only a 0 loses the 1 whichever level the slave wakes at); rows retention_one
+       and retention_zero with their mismatch samples.
+   * - 23
+     - Idle energy and stillness measured at one stored value only. A sensing node that is still
+       at D = Q = 0 but moves with every clock at D = Q = 1 passes both rows when the bench holds
+       D at 0, and the cell then burns clock energy whenever it stores a 1.
+     - high
+     - The toggle bench counts crossings with D = Q = 0 and with D = Q = 1 and sums them. The
+       flops bench runs the 0% step at both levels, and its e0 ratio is the greater of the two
+       ratios, each over the kit's run at the same level; the peak row takes that greater ratio.
+     - benches/tests/toggle.test, test level; benches/tests/flops.test, tests e0_by_level and
+       limit_peak_at_zero, e0_one_greater and e0_zero_greater; rows dcsff_still,
+       dcsff_energy_idle and dcsff_energy_peak.
+   * - 24
+     - The deep-standby interval was not defined. VDD falls only by its load's leakage, so a long
+       wait passes slice_supply_off without a discharge device, while a short sleep leaves VDD
+       high; power read during the interval leaves out the charge that VDDAO puts back at wake.
+     - high
+     - The plan now defines one interval of exactly 1 ms at both corners: VDD below 120 mV from
+       100 us after SLEEP rises to the end, and deep-standby power as all of the VDDAO energy from
+       SLEEP rising until VDD is back at 90%, recharge included, over 1 ms. Each header gets a
+       discharge device sized for a 90% to 10% fall within 200 ns.
+     - Not built yet: the slice bench (rows slice_supply_off and slice_deep_standby) and the
+       header's discharge device; signoff/pending has rows for both.

@@ -1,6 +1,6 @@
 namespace eval probe {
     variable cdl cells/scdoze_dcsff_1/scdoze_dcsff_1.cdl
-    variable nets {db pc a1 dcs1 a2 dcs2 sr qb qi k1 k2}
+    variable nets {db pc a1 dcs1 dcs1b a2 dcs2 dcs2b sr1 sr2 qb qi k1 k2}
     variable slew 0.1e-9
     variable edge_time 35e-9
 }

@@ -19,7 +19,7 @@ proc probe_run {args} {
 
 # NETLIST
 
-test drop_keepers {dropping the keepers leaves 24 devices, all as X lines} -body {
+test drop_keepers {dropping the keepers leaves 29 devices, all as X lines} -body {
     set dir [file join $runs drop]
     file mkdir $dir
     set handle [open [probe::netlist $dir {MN11 MN12}]]
@@ -27,7 +27,7 @@ test drop_keepers {dropping the keepers leaves 24 devices, all as X lines} -body
     close $handle
     list [llength [lsearch -all -regexp $lines {^XM}]] [llength [lsearch -all -regexp $lines {^M}]] \
         [llength [lsearch -all -regexp $lines {^XMN1[12] }]]
-} -result {24 0 0}
+} -result {29 0 0}
 
 test drop_unknown {dropping a device that is not there fails} -body {
     set dir [file join $runs drop_unknown]
@@ -41,15 +41,15 @@ test pwl_late_edge {an edge at 500 us keeps its slew} -body {
 
 # HOLD
 
-test hold_flips {without the keepers Q flips during a 10 us hold at ss} -body {
-    lassign [probe_run hold -corner ss -temp 125 -vdd 1.08 -hold 10e-6 \
-        -dir [file join $runs hold_24] -drop MN11,MN12] status lines
+test hold_flips {without the keepers Q flips during a 50 us hold at ss} -body {
+    lassign [probe_run hold -corner ss -temp 125 -vdd 1.08 -hold 50e-6 \
+        -dir [file join $runs hold_29] -drop MN11,MN12] status lines
     list $status [lmap line [lrange $lines 1 end] {expr {[lindex $line end] eq "never" ? "never" : "flips"}}]
 } -result {0 {flips flips}}
 
-test hold_kept {with the keepers Q holds through a 10 us hold at ss} -body {
-    lassign [probe_run hold -corner ss -temp 125 -vdd 1.08 -hold 10e-6 \
-        -dir [file join $runs hold_26]] status lines
+test hold_kept {with the keepers Q holds through a 50 us hold at ss} -body {
+    lassign [probe_run hold -corner ss -temp 125 -vdd 1.08 -hold 50e-6 \
+        -dir [file join $runs hold_31]] status lines
     list $status [lmap line [lrange $lines 1 end] {lindex $line end}]
 } -result {0 {never never}}
 
