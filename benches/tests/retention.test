@@ -10,7 +10,8 @@ set root [file normalize [file join [file dirname [info script]] .. ..]]
 set deck [file join $root benches retention.sp]
 set cases [file join $root tests cases]
 set cdl [file join $root cells scdoze_rdcsff_1 scdoze_rdcsff_1.cdl]
-set core_cdl [file join $root cells scdoze_dcsff_1 scdoze_dcsff_1.cdl]
+# scdoze_rdcsff_1 keeps the first, 26-transistor core until its two-row redraw
+set core_cdl [file join $root benches probes dcsff_26.cdl]
 set runs [file join $root build tests retention]
 source [file join $root benches tests deck.tcl]
 set names {held_one held_zero slave_low_mv standby_ratio}

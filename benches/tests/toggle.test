@@ -189,7 +189,7 @@ test crossings_none {a window with no sample fails} -body {
 test schematic_nets {the internal nets of scdoze_dcsff_1 come from its netlist} -body {
     set cells [toggle::read_netlist [file join $root cells scdoze_dcsff_1 scdoze_dcsff_1.cdl]]
     list [toggle::top_cells $cells] [lsort [toggle::internal_nets $cells scdoze_dcsff_1]]
-} -result {scdoze_dcsff_1 {a1 a2 db dcs1 dcs2 k1 k2 pc qb qi sr}}
+} -result {scdoze_dcsff_1 {a1 a2 db dcs1 dcs1b dcs2 dcs2b k1 k2 pc qb qi sr1 sr2}}
 
 test deck_long_period {a data edge 225 us into the run keeps its slew} -body {
     set dir [file join $runs deck_long_period]

@@ -107,6 +107,8 @@ The energy decks leave ngspice's trtol at its default, and the timing and leakag
 
 `make` writes energy.dat and a plot of energy per cycle against activity for each corner into build/flops/ (energy_tt.png and energy_ss.png).
 
+benches/probes/sizing.tcl is the sizing study of the flop core. It writes each of its points as a schematic netlist of the 26-transistor core (benches/probes/dcsff_26.cdl) or of the present one, with device sizes changed and the wiring of the first 28-site layout added as capacitors to VSS, scaled per point. It runs the flops bench's timing and 0% energy on them beside sg13g2_dfrbp_1 at tt and ss and prints one table per corner (`tclsh benches/probes/sizing.tcl`, after `make extract`). doc/dcsff.md gives its result.
+
 ## Layout of the repository
 
 | Path | Contents |
