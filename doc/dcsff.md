@@ -96,3 +96,36 @@ The hold probe holds CLK high for 200 us and changes D 1 ns after the edge, on t
 | without MN11 and MN12 | falling D (dcs2) | 0.291 V | 0.491 V | flips after 37.4 us |
 
 These are ss, 125 C, 1.08 V, and the latch node stayed above 1.06 V in the runs with the keepers.
+
+## Sizing study
+
+The first cell missed four rows of the specification by a wide margin, so the core was sized on its schematic before it was drawn again. The study writes each point as a schematic netlist and adds the wiring of the first 28-site layout as capacitors to VSS (every extracted capacitor of a net summed, scaled per point, and for CLK a separate figure where the redraw was to shorten it). It then runs the flops bench's timing and 0% energy on all points beside the extracted sg13g2_dfrbp_1:
+
+    tclsh benches/probes/sizing.tcl
+
+The table gives the run of that command on the final schematic, at tt and then ss. CLK capacitance is the idle energy over VDD squared; for the kit's flop it includes its two internal clock inverters. Clock-to-Q is the slower edge, setup and hold the greater D edge, all at the pins with sg13g2_buf_1 drivers and 5 fF on Q.
+
+| Point | Wiring | CLK (fF) | C-Q (ps) | Setup (ps) | Hold (ps) | Idle (fJ) | cq | dq | hold excess (ps) | e0 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| first cell, 26 transistors | 1.0 | 6.41 | 344 | 434 | 148 | 9.23 | 1.90 | 2.27 | 165 | 0.342 |
+| 0.15/1.0 keepers, 0.15 um MP8 and MP11 | 0.8, CLK 1.0 fF | 3.94 | 298 | 316 | 123 | 5.67 | 1.65 | 1.79 | 140 | 0.210 |
+| as above, 0.30/1.0 MN2 and MN4 | 0.8, CLK 1.0 fF | 3.93 | 307 | 360 | 31 | 5.66 | 1.70 | 1.95 | 47 | 0.210 |
+| 31 transistors at the first cell's sizes | 0.8, CLK 1.0 fF | 4.39 | 291 | 246 | 116 | 6.32 | 1.61 | 1.57 | 132 | 0.234 |
+| 31 transistors, first pick | 0.6, CLK 0.8 fF | 3.92 | 254 | 221 | 11 | 5.64 | 1.41 | 1.39 | 27 | 0.209 |
+| 31 transistors, chosen | 0.6, CLK 0.8 fF | 4.23 | 226 | 222 | 14 | 6.08 | 1.25 | 1.31 | 30 | 0.225 |
+| chosen | 0.8, CLK 1.0 fF | 4.45 | 243 | 241 | 20 | 6.40 | 1.34 | 1.41 | 36 | 0.237 |
+| chosen | 1.0 | 6.24 | 262 | 259 | 29 | 8.98 | 1.45 | 1.52 | 45 | 0.333 |
+| sg13g2_dfrbp_1, extracted | | 18.79 | 181 | 162 | -16 | 27.06 | | | | |
+| first cell, 26 transistors, ss | 1.0 | 6.28 | 553 | 633 | 244 | 7.33 | 1.90 | 2.09 | 258 | 0.338 |
+| 31 transistors, chosen, ss | 0.6, CLK 0.8 fF | 4.11 | 365 | 348 | 14 | 4.79 | 1.25 | 1.26 | 29 | 0.220 |
+| chosen, ss | 0.8, CLK 1.0 fF | 4.31 | 392 | 377 | 23 | 5.03 | 1.35 | 1.36 | 38 | 0.232 |
+| sg13g2_dfrbp_1, extracted, ss | | 18.66 | 291 | 275 | -15 | 21.77 | | | | |
+
+The command prints the other points at ss as well. What the study showed:
+- Smaller keepers and minimum MP8 and MP11 take the idle ratio under 0.25, but the keepers gated by the slave nodes still fight every capture, which keeps setup and clock-to-Q long.
+- Longer data pull-downs trade hold for setup. The aperture stays, because the write is slow.
+- Gating each keeper by the inverse of its own node removes the fight. With the first cell's other sizes, setup falls by 70 ps.
+- The reset edge (Q falling) is the slower one throughout. It passes qi, then qb through two series PMOS, then the output inverter. The chosen point widens the reset foot and the reset device and lightens qb (MP4, MP9, MN3) at the cost of some setup and hold.
+- The chosen sizes meet every row at both corners only with the wiring cut to about 0.6 of the first layout's and CLK to 0.8 fF. At 0.8 clock-to-Q is over its 1.3 limit. The redraw therefore puts the five CLK gates side by side and keeps qb and qi short.
+
+Earlier trial points were run with a scratch script outside the repository while the topology was chosen; only the points above are kept in the probe.

@@ -1,6 +1,6 @@
 # scdoze_rdcsff_1, the retention flip-flop
 
-scdoze_rdcsff_1 is scdoze_dcsff_1 with a balloon latch on the always-on supply VDDAO. It keeps its stored value through deep standby, while VDD is switched off. SAVE copies the slave into the balloon while CLK is low. RESTORE writes the balloon back into the slave while CLK is low and VDD is up. It sits in the always-on row kind, so every PMOS, the core's too, has its body in the n-well on VDDAO. The cell follows the sections on the dual change-sensing flip-flop and on the modes of the project's architecture. doc/dcsff.md describes the core.
+scdoze_rdcsff_1 is the first, 26-transistor core of scdoze_dcsff_1 with a balloon latch on the always-on supply VDDAO. It keeps its stored value through deep standby, while VDD is switched off. SAVE copies the slave into the balloon while CLK is low. RESTORE writes the balloon back into the slave while CLK is low and VDD is up. It sits in the always-on row kind, so every PMOS, the core's too, has its body in the n-well on VDDAO. The cell follows the sections on the dual change-sensing flip-flop and on the modes of the project's architecture. doc/dcsff.md describes the core as it is now and why it changed. The retention flop keeps the first core until it is redrawn in two rows, which carries the revised core into it.
 
 ## Ports
 
@@ -19,7 +19,7 @@ SAVE and RESTORE must come from always-on logic, never from the gated domain.
 
 ## Circuit
 
-The core is the 26 transistors of scdoze_dcsff_1 with the same names and sizes, their sources on VDD and the PMOS bodies on VDDAO. The cell adds 17 devices:
+The core is the 26 transistors of the first scdoze_dcsff_1 (benches/probes/dcsff_26.cdl keeps that schematic) with the same names and sizes, their sources on VDD and the PMOS bodies on VDDAO. The cell adds 17 devices:
 
 | Device | Type | W/L (um) | Drain | Gate | Source | Role |
 |---|---|---|---|---|---|---|
@@ -53,7 +53,7 @@ The slave clear is not in the plan. Without it, the slave nodes decay only throu
 
 ## Layout
 
-49 sites, 23.52 by 3.78 um, 88.91 um2, against the specification's goal of at most 90.5 um2 (layout source cells/scdoze_rdcsff_1/scdoze_rdcsff_1.tcl). The core fills sites 0 to 27, drawn by the same procedure as scdoze_dcsff_1 (scdoze::dcsff_core in tcl/dcsff.tcl). The balloon, the SAVE and RESTORE stacks and the slave clear sit on the 21 sites to its right, with one n-well tie to VDDAO on site 29 and via stacks to the VDDAO track on the balloon's shared PMOS source and on MP23. qi crosses the output column and the balloon on a Metal2 wire of about 11 um along the track over the VSS rail; the core's own two Metal2 wires over the rails are as in scdoze_dcsff_1. A block's power grid must not put Metal2 over those rails. `signoff extract` gives 27.7 fF of wiring, against 15.9 fF for scdoze_dcsff_1.
+49 sites, 23.52 by 3.78 um, 88.91 um2, against the specification's goal of at most 90.5 um2 (layout source cells/scdoze_rdcsff_1/scdoze_rdcsff_1.tcl). The core fills sites 0 to 27, placed and wired in the cell's own layout source as the first scdoze_dcsff_1 was. The balloon, the SAVE and RESTORE stacks and the slave clear sit on the 21 sites to its right, with one n-well tie to VDDAO on site 29 and via stacks to the VDDAO track on the balloon's shared PMOS source and on MP23. qi crosses the output column and the balloon on a Metal2 wire of about 11 um along the track over the VSS rail; the core's own two Metal2 wires over the rails are those of the first scdoze_dcsff_1. A block's power grid must not put Metal2 over those rails. `signoff extract` gives 27.7 fF of wiring, against 15.9 fF for scdoze_dcsff_1.
 
 ## Figures
 
