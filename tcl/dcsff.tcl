@@ -1,220 +1,277 @@
-# COLUMNS, IN UM FROM THE CORE'S LEFT SIDE
-#   A  0.95-1.46    data inverter MN0/MP0
-#   C  2.39-4.43    both change-sensing stacks on one diffusion:
-#                   P  dcs2 [MP5 D] a2 [MP4 qb] pc [MP2 qi] a1 [MP3 db] dcs1
-#                   N  VSS [MN4 D] dcs2 [MN3 qb] VSS [MN1 qi] dcs1 [MN2 db] VSS
-#   K  5.27-5.78    clock stage MP1/MN5
-#   L  6.29-8.69    half that drives qb:
-#                   P  k1 [MP8 CLK] qb [MP7 dcs1] k1 [MP6 qi] VDD
-#                   N  dcs1 [MN11 qb] sr [MN6 dcs1] qb [MN8 qi] VSS
-#   R  9.65-12.05   half that drives qi, the same order with qi and qb,
-#                   dcs2 and dcs1 exchanged
-#   O  12.05-12.56  output MP12/MN10
-# With 1 um keepers L starts at the core's site 16, where MN11 keeps exactly
-# 0.21 um (Act.b) from MN5, and R at site 23, where MN12 clears MN8.
-
-# The pSD that Magic draws around a PMOS reaches 0.18 um past its diffusion
-# and must keep 0.31 um from the pSD that a kit neighbour brings 0.07 um
-# into the cell (pSD.b), so P diffusion keeps 0.56 um from the sides.
+# COLUMNS, FROM THE LEFT
+#   S    data inverter and both change-sensing stacks
+#        N  db [MN0 D] VSS [MN4 D] dcs2 [MN3 qb] VSS [MN1 qi] dcs1 [MN2 db] VSS
+#        P  db [MP0 D] VDD | dcs2 [MP5 D] a2 [MP4 qb] pc [MP2 qi] a1 [MP3 db] dcs1
+#   L    half that drives qb, the inverter of dcs1 at its left end
+#        N  dcs1b [MN14 dcs1] VSS [MN8 qi] qb [MN6 dcs1] sr1 [MN5 CLK] VSS
+#        P  dcs1b [MP13 dcs1] VDD [MP6 qi] k1 [MP7 dcs1] qb [MP8 CLK] k1
+#   K    keeper of dcs1 under the arming pull-up
+#        N  sr1 [MN11 dcs1b] dcs1        P  VDD [MP1 CLK] pc
+#   R    half that drives qi, and the output
+#        N  VSS [MN13 CLK] sr2 [MN7 dcs2] qi [MN9 qb] VSS [MN10 qb] Q
+#        P  k2 [MP11 CLK] qi [MP10 dcs2] k2 [MP9 qb] VDD [MP12 qb] Q
+#   E    keeper of dcs2 and its inverter
+#        N  sr2 [MN12 dcs2b] dcs2 | dcs2b [MN15 dcs2] VSS
+#        P  dcs2b [MP14 dcs2] VDD
+# All five clocked gates lie within 2.1 um, so CLK is one short run on t6.
+# The keeper of dcs2 has no room in K and draws its foot over R on Metal2.
 
 # TRACKS
-#   t3    dcs1, qi in R
-#   t4    D pin, qi from C to L, qb in R
-#   t5    db in C, qi from K over MN12, dcs2 in R
-#   t6    qb in C, CLK from K to R
-#   t7    qb from C to L, qi in R
-#   pt    pc, k1, k2
-#   high  dcs2 (Metal2)
-#   low   sr (Metal2)
-# qb drops to t4 between L and R. qi rises to t7 over the MN12 gate, where
-# dcs2 comes down from high on its own drop to reach t5.
+#   t3    db; dcs1b from L to the MN11 gate
+#   t4    dcs1 through S and L; qb in R
+#   t5    qi from S to R
+#   t6    qb from S into L; CLK; dcs2 to the MN7/MP10 gate
+#   t7    drains of dcs1, dcs1b and qi down to their Metal2 drops
+#   pt    k1 and k2
+#   Metal2 dcs2 above the P contacts, pc between them and it, sr1 and sr2
+#          on the N contacts, qb over K at the height of t6, dcs1 over
+#          the MN11 gate at the height of t4, and the drops
+# No Metal2 lies over a rail, so a power grid can drop vias anywhere on
+# them. A via on t3 or t7 sits only on a contact of its own net, since its
+# pad comes within 0.155 um of the contact band.
 
-# Devices and wiring of the dual change-sensing flip-flop, 28 sites wide,
-# drawn from CoreSite OFFSET of the open cell. Every position follows from
-# the sites of MN0, MN4, MN5, MP7 and MP10.
-proc scdoze::dcsff_core {{offset 0}} {
+namespace eval scdoze {
+    # Metal2 tracks of dcs2 and pc: 0.21 um apart, the upper one clear of
+    # the VDD rail and the lower one of via pads on t7
+    variable dcs2_track 3.45
+    variable pc_track 3.04
+}
+
+proc scdoze::dcsff_core {} {
+    variable devices
+    variable dcs2_track
+    variable pc_track
+
     # DEVICES
-    nmos MN0 -w 0.42 -site [expr {$offset + 2}] -bottom 0.55
-    pmos MP0 -w 0.42 -over MN0 -bottom 2.69
+    nmos MN0 -w 0.60 -at 0.515
+    nmos MN4 -w 0.22 -l 1.0 -after MN0 -bottom 0.71
+    nmos MN3 -w 0.30 -after MN4 -bottom 0.67
+    nmos MN1 -w 0.30 -after MN3 -bottom 0.67
+    nmos MN2 -w 0.22 -l 0.5 -after MN1 -bottom 0.71
+    pmos MP0 -w 0.30 -at 0.965 -bottom 2.81
+    pmos MP5 -w 0.90 -at 1.985
+    pmos MP4 -w 0.50 -after MP5
+    pmos MP2 -w 1.12 -after MP4
+    pmos MP3 -w 1.12 -after MP2
 
-    nmos MN4 -w 0.42 -site [expr {$offset + 5}] -bottom 0.55
-    pmos MP5 -w 0.84 -over MN4
-    nmos MN3 -w 0.42 -after MN4 -bottom 0.55
-    pmos MP4 -w 0.84 -after MP5 -over MN3
-    nmos MN1 -w 0.42 -after MN3 -bottom 0.55
-    pmos MP2 -w 0.84 -after MP4 -over MN1
-    nmos MN2 -w 0.42 -after MN1 -bottom 0.55
-    pmos MP3 -w 0.84 -after MP2 -over MN2
+    nmos MN14 -w 0.15 -at 4.965 -bottom 0.745
+    nmos MN8 -w 0.15 -after MN14 -bottom 0.745
+    nmos MN6 -w 0.80 -after MN8
+    nmos MN5 -w 0.42 -after MN6 -bottom 0.55
+    pmos MP13 -w 0.15 -at 4.965 -bottom 2.885
+    pmos MP6 -w 1.12 -after MP13
+    pmos MP7 -w 1.12 -after MP6
+    pmos MP8 -w 0.15 -after MP7 -bottom 2.845
 
-    nmos MN5 -w 0.74 -site [expr {$offset + 11}]
-    pmos MP1 -w 0.84 -over MN5
+    nmos MN11 -w 0.15 -at 7.635 -bottom 0.745
+    pmos MP1 -w 0.85 -at 7.605
 
-    # MP8 and MP11 sit low enough that pt passes over the drain they share.
-    pmos MP7 -w 1.0 -site [expr {$offset + 16}]
-    pmos MP8 -w 0.42 -before MP7 -bottom 2.77
-    nmos MN6 -w 0.74 -under MP7
-    nmos MN11 -w 0.30 -l 1.0 -before MN6 -bottom 0.67
-    pmos MP6 -w 1.0 -after MP7
-    nmos MN8 -w 0.42 -after MN6 -under MP6 -bottom 0.55
-
-    # MN12 sits low for a gate contact on t3.
-    pmos MP10 -w 1.0 -site [expr {$offset + 23}]
-    pmos MP11 -w 0.42 -before MP10 -bottom 2.77
-    nmos MN7 -w 0.74 -under MP10
-    nmos MN12 -w 0.30 -l 1.0 -before MN7 -bottom 0.64
-    pmos MP9 -w 1.0 -after MP10
-    nmos MN9 -w 0.42 -after MN7 -under MP9 -bottom 0.55
+    nmos MN13 -w 0.60 -at 8.685
+    nmos MN7 -w 0.90 -after MN13
+    nmos MN9 -w 0.15 -after MN7 -bottom 0.745
+    nmos MN10 -w 0.74 -after MN9
+    pmos MP11 -w 0.15 -at 8.685 -bottom 2.845
+    pmos MP10 -w 0.60 -after MP11
+    pmos MP9 -w 0.45 -after MP10 -bottom 2.81
     pmos MP12 -w 1.12 -after MP9
-    nmos MN10 -w 0.74 -after MN9 -under MP12
+
+    nmos MN12 -w 0.15 -at 11.325 -bottom 0.745
+    nmos MN15 -w 0.15 -at 12.405 -bottom 0.745
+    pmos MP14 -w 0.15 -at 12.405 -bottom 2.885
 
     # CONTACTS
-    # Most columns keep their contacts in the n or p band only. a1 and a2
-    # join their devices through the diffusion alone.
     foreach {device index} {
-        MN0 0  MN0 1  MP0 0  MP0 1
-        MN4 0  MN4 1  MN3 1  MN1 1  MP5 0  MP4 1
-        MN5 0  MN5 1  MP1 0  MP1 1
-        MN11 0  MN11 1  MN6 1  MN8 1  MP6 1
-        MN7 1  MN9 1  MP9 1
+        MN0 0  MN0 1  MN3 0  MN3 1  MN1 1  MN2 1  MN14 0  MN14 1  MN6 0  MN6 1
+        MN5 1  MN11 0  MN11 1  MN13 0  MN7 0  MN7 1  MN10 0  MN10 1  MN12 0
+        MN12 1  MN15 0  MN15 1
+        MP0 0  MP0 1  MP5 0  MP2 0  MP3 1  MP13 0  MP6 0  MP6 1  MP1 0
+        MP1 1  MP10 1  MP12 0  MP12 1  MP14 0  MP14 1
     } {
         band $device $index
     }
     contacts MP5 1 none
     contacts MP2 1 none
-    # Room under t3 for the dcs1 via at the same column
-    contacts MN2 1 0.62 0.78
-    # Under pt where it passes over them
-    contacts MP3 1 2.84 3.00
-    contacts MP8 1 2.84 3.00
-    contacts MP11 1 2.84 3.00
-    # Room over t7 for the vias beside them
-    contacts MP8 0 2.96 3.12
-    contacts MP11 0 2.96 3.12
-    contacts MP7 1 3.07 3.23
-    contacts MP10 1 3.07 3.23
-    contacts MN12 0 0.71 0.87
-    contacts MN12 1 0.71 0.87
+    # Under pt, which carries k1 and k2 over them
+    foreach {device index} {MP7 1 MP8 1 MP11 0 MP10 0} {
+        contacts $device $index 2.84 3.00
+    }
 
     # SUPPLIES
-    foreach {device index} {MN0 0 MN4 0 MN3 1 MN5 0 MN8 1 MN9 1} {
-        rail $device $index
-    }
-    rail MN2 1 0.78
-    foreach {device index} {MP0 0 MP1 1 MP6 1 MP9 1} {
+    foreach {device index} {MN0 1 MN3 1 MN2 1 MN14 1 MN5 1 MN13 0 MN10 0 MN15 1
+                            MP0 1 MP13 1 MP1 0 MP12 0 MP14 1} {
         rail $device $index
     }
 
-    # GATE COLUMNS
-    foreach {nmos pmos} {MN0 MP0 MN4 MP5 MN3 MP4 MN1 MP2 MN2 MP3 MN5 MP1
-                         MN6 MP7 MN8 MP6 MN7 MP10 MN9 MP9 MN10 MP12} {
-        column $nmos $pmos
-    }
+    # D: one poly bridge on t5 joins the four D gates, the pin sits on its contact.
+    set y5 [y t5]
+    extend MN0 $y5
+    extend MP0 $y5
+    extend MP5 $y5
+    rect poly [expr {[gate MN4] - 0.065}] [lindex [poly_ends MN4] 1] [expr {[gate MN4] + 0.065}] $y5
+    poly [gate MN0] $y5 [gate MP5] $y5
+    pcont [gate MP0] $y5
+    pin D [expr {[gate MP0] - 0.13}] 1.81 [expr {[gate MP0] + 0.13}] 2.36 -direction input
 
-    # D: one poly bridge joins both D columns; the pin sits on its contact.
-    set x [expr {([col MN0 1] + [col MN4 0]) / 2.0}]
-    poly [gate MN0] [y t4] [gate MN4] [y t4]
-    pcont $x [y t4]
-    pin D [expr {$x - 0.15}] 1.00 [expr {$x + 0.15}] 1.63 -direction input
+    # db: both drains to t3, which runs to the long gate of MN2.
+    set x [col MN0 0]
+    m1 $x [y n] $x [y t7] [col MP0 0] [y t7] [col MP0 0] [y p]
+    set pad 3.60
+    m1 $x [y t3] $pad [y t3]
+    extend MP3 1.01
+    pcont $pad [y t3]
 
-    # db: drain column of the inverter, then t5 to the MN2/MP3 gate.
-    m1 [col MN0 1] [y n] [col MN0 1] [y p]
-    m1 [col MN0 1] [y t5] [gate MN2] [y t5]
-    pcont [gate MN2] [y t5]
-
-    # dcs2: both drains rise on Metal2 to the high track, which runs to R. It
-    # comes down to the MN12 drain, and to t5 for the MN7/MP10 gate right of
-    # the qi drop.
-    set swap_qi [expr {[col MN12 0] + 0.455}]
-    set drop_dcs2 [expr {$swap_qi + 0.5}]
+    # dcs2: Metal2 above the P contacts from the inverter's end to E, with
+    # drops to MN7/MP10 on t6 and to MN15/MP14 on t5.
+    set top $dcs2_track
     via [col MP5 0] [y p] square
-    via [col MN4 1] [y nv] square
-    m2 [col MP5 0] [y p] [col MP5 0] [y high] $drop_dcs2 [y high] $drop_dcs2 [y t5]
-    m2 [col MN4 1] [y nv] [col MN4 1] [y high]
-    m2 [col MN12 0] [y high] [col MN12 0] [y nv]
-    via [col MN12 0] [y nv] square
-    via $drop_dcs2 [y t5]
-    m1 $drop_dcs2 [y t5] [gate MN7] [y t5]
-    pcont [gate MN7] [y t5]
+    via [col MN3 0] [y nv] square
+    m2 [col MN3 0] [y nv] [col MN3 0] $top
+    # The drop to t6 stands at the VDD column of R, clear of the qi drops.
+    set drop [col MP12 0]
+    set pad [expr {([gate MN7] + [gate MP10]) / 2.0}]
+    extend MN7 [y t6]
+    extend MP10 [y t6]
+    pcont $pad [y t6]
+    m1 $pad [y t6] $drop [y t6]
+    via $drop [y t6]
+    via [col MN12 1] [y nv] square
+    set far [expr {[gate MN15] + 0.095}]
+    extend MN15 [y t5]
+    extend MP14 [y t5]
+    pcont $far [y t5] v
+    via $far [y t5] v
+    rect m1 [expr {$far - 0.105}] [expr {[y t5] - 0.19}] [expr {$far + 0.105}] [expr {[y t5] + 0.24}]
+    m2 [col MP5 0] [y p] [col MP5 0] $top $far $top $far [y t5]
+    m2 $drop $top $drop [y t6]
+    m2 [col MN12 1] $top [col MN12 1] [y nv]
 
-    # pc: the join of MP4 and MP2 to MP1, on pt.
-    foreach x [list [col MP4 1] [col MP1 0]] {
-        stem $x [y p] [y pt]
-    }
-    m1 [col MP4 1] [y pt] [col MP1 0] [y pt]
-
-    # dcs1: N drain up to t3, P drain down to t7 and over Metal2 to t3, then
-    # t3 to MN11 and the MN6/MP7 gate.
-    m1 [col MN1 1] [y n] [col MN1 1] [y t3] [gate MN6] [y t3] [gate MN6] [y t4]
-    m1 [col MN11 0] [y n] [col MN11 0] [y t3]
-    stem [col MP3 1] 2.92 [y t7]
-    drop [col MP3 1] [y t7] [y t3]
-    pcont [gate MN6] [y t4]
-
-    # qb: the MN3/MP4 gate on t6, up to t7 beyond C, over L to the drains.
-    # MN11 takes it over Metal2 to t4. Past L it drops to t4 for R, where a
-    # poly bridge joins the two qb columns.
-    set jog_c [expr {([col MP3 1] + [col MP1 0]) / 2.0}]
-    pcont [gate MN3] [y g6]
-    m1 [gate MN3] [y t6] $jog_c [y t6] $jog_c [y t7] [col MN6 1] [y t7]
-    stem [col MP7 0] 2.92 [y t7]
-    via [col MN6 1] [y nv] square
-    m2 [col MN6 1] [y nv] [col MN6 1] [y t7]
-    via [col MN6 1] [y t7]
-    extend MN11 [y t4]
-    pcont [gate MN11] [y t4]
-    via [gate MN11] [y t4] long
-    drop [gate MN11] [y t4] [y t7]
-    # Metal1 as high as the via pad from it to the drain, closing a notch
-    rect m1 [gate MN11] [expr {[y t7] - 0.105}] [col MP7 0] [expr {[y t7] + 0.105}]
-    set swap_qb [expr {[col MN8 1] + 0.455}]
-    m1 [col MN6 1] [y t7] $swap_qb [y t7]
-    drop $swap_qb [y t7] [y t4]
-    m1 $swap_qb [y t4] [gate MN9] [y t4]
-    pcont [gate MN9] [y t4]
-    poly [gate MN9] [y t4] [gate MN10] [y t4]
-
-    # qi: the MN1/MP2 gate on t4, up to t5 beyond K, over L to the MN8/MP6
-    # gate and under the dcs2 Metal2 at MN12, up to t7 for R and its drains,
-    # where Metal2 takes it down to t3 for the N drain and MN12.
-    set jog_k [expr {([col MN5 1] + [col MN11 0]) / 2.0}]
-    pcont [gate MN1] [y t4]
-    m1 [gate MN1] [y t4] $jog_k [y t4] $jog_k [y t5] [gate MN8] [y t5]
-    pcont [gate MN8] [y t5]
-    m1 [gate MN8] [y t5] $swap_qi [y t5]
-    drop $swap_qi [y t5] [y t7]
-    m1 $swap_qi [y t7] [col MN9 0] [y t7]
-    stem [col MP10 0] 2.92 [y t7]
-    drop [col MN9 0] [y t7] [y t3]
-    stem [col MN9 0] [y n] [y t3]
-    m1 [gate MN12] [y t3] [col MN9 0] [y t3]
-    extend MN12 [y t3]
-    pcont [gate MN12] [y t3]
-
-    # CLK: pin on the MN5/MP1 gate, t6 to MP8 and MP11, whose contacts stand
-    # left of their gates to keep the poly off the diffusion of MP7 and MP10.
-    pcont [gate MN5] [y g6]
-    pin CLK [expr {[gate MN5] - 0.15}] 1.785 [expr {[gate MN5] + 0.15}] 2.36 -direction input
-    foreach device {MP8 MP11} {
-        set x [expr {[gate $device] - 0.085}]
-        pcont $x [y t6]
-        extend $device [y t6]
-    }
-    m1 [gate MN5] [y t6] [expr {[gate MP11] - 0.085}] [y t6]
-
-    # sr: MN5, MN11/MN6 and MN12/MN7 on the low Metal2 track
-    foreach x [list [col MN5 1] [col MN6 0] [col MN7 0]] {
-        via $x [y nv] square
-        m2 $x [y nv] $x [y low]
-    }
-    m2 [col MN5 1] [y low] [col MN7 0] [y low]
+    # pc: Metal2 between the P contacts of the two stacks and MP1
+    via [col MP2 0] $pc_track square h
+    via [col MP1 1] $pc_track square h
+    m2 [col MP2 0] $pc_track [col MP1 1] $pc_track
 
     # k1 and k2 on pt
-    foreach {left right} {MP8 MP6 MP11 MP9} {
-        stem [col $left 0] 3.04 [y pt]
-        m1 [col $left 0] [y pt] [col $right 0] [y pt]
+    foreach {a b} [list [col MP6 1] [col MP8 1] [col MP11 0] [col MP10 1]] {
+        stem $a 2.92 [y pt]
+        stem $b 2.92 [y pt]
+        m1 $a [y pt] $b [y pt]
     }
 
-    # Q: the output drains, the whole column as the pin
-    pin Q [expr {[col MN10 1] - 0.13}] [expr {[bottom MN10] + 0.07}] \
-        [expr {[col MN10 1] + 0.13}] [expr {[top MP12] - 0.07}] -direction output
+    # sr1 and sr2: Metal2 on the N contacts
+    foreach {a b} [list [col MN6 1] [col MN11 0] [col MN7 0] [col MN12 0]] {
+        via $a [y nv] square h
+        via $b [y nv] square h
+        m2 $a [y nv] $b [y nv]
+    }
+
+    # CLK: pads of MN5/MP8, MP1 and MN13/MP11 on t6. The MN5/MP8 pad stands
+    # right of its gates to keep its poly off the diffusion of MP7, and the
+    # MP1 pad 25 nm low to keep its contact off that of MP1 (Cnt.e).
+    set clock [expr {[gate MN5] + 0.165}]
+    extend MN5 [y t6]
+    extend MP8 [y t6]
+    rect poly [expr {[gate MP8] - 0.065}] [expr {[y t6] - 0.065}] $clock [expr {[y t6] + 0.065}]
+    pcont $clock [y t6]
+    extend MP1 2.23
+    pcont [gate MP1] 2.23
+    column MN13 MP11
+    pcont [gate MN13] [y t6]
+    m1 $clock [y t6] [gate MN13] [y t6]
+    pin CLK [expr {[gate MP1] - 0.6}] [expr {[y t6] - 0.08}] [expr {[gate MN13] - 0.4}] [expr {[y t6] + 0.08}] \
+        -direction input
+
+    # dcs1: t4 through S and L to the gates of MN14/MP13 and MN6/MP7, then
+    # Metal2 over the pad of MN11 down to its drain.
+    via [col MN1 1] [y nv] square
+    m2 [col MN1 1] [y nv] [col MN1 1] [y t4]
+    via [col MN1 1] [y t4]
+    drain [col MP3 1] [y t7] p
+    m2 [col MP3 1] [y t7] [col MP3 1] [y t4]
+    via [col MP3 1] [y t4]
+    column MN14 MP13
+    pcont [gate MN14] [y t4]
+    set pad [expr {([gate MN6] + [gate MP7]) / 2.0}]
+    extend MN6 [y t4]
+    extend MP7 [y t4]
+    pcont $pad [y t4]
+    # The hop starts 0.21 um clear of the MN11 pad.
+    set hop [expr {[gate MN11] - 0.485}]
+    m1 [col MN1 1] [y t4] $hop [y t4]
+    via $hop [y t4] h h
+    m2 $hop [y t4] [col MN11 1] [y t4] [col MN11 1] [y nv]
+    via [col MN11 1] [y nv] square
+
+    # dcs1b: Metal2 from the N drain to t7 over the P drain, t3 to MN11
+    set x [col MN14 0]
+    via $x [y nv] square
+    m2 $x [y nv] $x [y t7]
+    drain $x [y t7] p
+    drain $x [y t3] n
+    m1 $x [y t3] [gate MN11] [y t3] [gate MN11] [y t4]
+    extend MN11 [y t4]
+    pcont [gate MN11] [y t4]
+
+    # qb: t6 from the MN3/MP4 gate to both drains in L, Metal2 over the clock
+    # hub to t4 in R.
+    set s [expr {([gate MN3] + [gate MP4]) / 2.0}]
+    extend MN3 [y t5]
+    extend MP4 [y t5]
+    pcont $s [y t5]
+    set n [col MN6 0]
+    set p [col MP7 1]
+    via $n [y nv] square
+    m2 $n [y nv] $n [y t6]
+    via $n [y t6]
+    m1 $s [y t5] $s [y t6] $p [y t6] $p 2.92
+    via $p [y t6] h h
+    # One pad over both vias, whose pads would leave a notch (M1.b)
+    rect m1 [expr {$n - 0.145}] [expr {[y t6] - 0.105}] [expr {$p + 0.145}] [expr {[y t6] + 0.105}]
+    set hop [expr {[gate MN13] - 0.185}]
+    m2 $n [y t6] $hop [y t6] $hop [y t4]
+    via $hop [y t4]
+    set out 10.145
+    column MN9 MP9
+    extend MN10 [y t4]
+    extend MP12 [y t4]
+    poly [gate MN9] [y t4] $out [y t4]
+    pcont $out [y t4] v
+    m1 $hop [y t4] $out [y t4]
+
+    # qi: t5 from the MN1/MP2 gate past the MN8/MP6 gate to R, where Metal2
+    # drops reach both drains.
+    extend MN1 [y t5]
+    extend MP2 [y t5]
+    pcont [expr {([gate MN1] + [gate MP2]) / 2.0}] [y t5]
+    extend MN8 [y t5]
+    extend MP6 [y t5]
+    pcont [expr {([gate MN8] + [gate MP6]) / 2.0}] [y t5]
+    set p [col MP10 0]
+    set n [col MN7 1]
+    m1 [gate MN1] [y t5] $n [y t5]
+    drain $p [y t7] p
+    m2 $p [y t7] $p [y t5]
+    via $p [y t5]
+    drain $n [y t3] n
+    m2 $n [y t3] $n [y t5]
+    via $n [y t5]
+
+    # Q: the output drains, the column between them as the pin
+    set x [expr {([col MN10 1] + [col MP12 1]) / 2.0}]
+    m1 $x [y n] $x [y p]
+    pin Q [expr {$x - 0.08}] [y n] [expr {$x + 0.08}] [y p] -direction output
+
+    # dcs2b: both drains to the MN12 gate on t4
+    set x [col MN15 0]
+    m1 $x [y n] $x [y p]
+    extend MN12 [y t4]
+    pcont [gate MN12] [y t4]
+    m1 [gate MN12] [y t4] $x [y t4]
+}
+
+# Via on track Y right over the contact band of column X, BAND n or p, with
+# Metal1 as wide as the via pad between them to close the notch (M1.b)
+proc scdoze::drain {x y band} {
+    via $x $y h h
+    set edge [expr {$band eq "n" ? [y n] + 0.08 : [y p] - 0.08}]
+    rect m1 [expr {$x - 0.145}] $edge [expr {$x + 0.145}] $y
 }

@@ -112,9 +112,10 @@ proc scdoze::contact_offset {w} {
 }
 
 # Place a generated device. Its gate sits at the centre of CoreSite -site,
-# or follows from a device whose source or drain it shares (-after,
-# -before), or stands in the same column as a device of the other type
-# (-over, -under). A shared placement may add -over or -under as a check.
+# at -at microns, or follows from a device whose source or drain it shares
+# (-after, -before), or stands in the same column as a device of the other
+# type (-over, -under). A shared placement may add -over or -under as a
+# check.
 proc scdoze::device {name type args} {
     variable cell
     variable devices
@@ -143,9 +144,9 @@ proc scdoze::device {name type args} {
             -w - -l - -nf - -bottom - -top {
                 dict set options $option $value
             }
-            -site - -after - -before {
+            -site - -at - -after - -before {
                 if {$placement ne ""} {
-                    error "scdoze: $name: give one of -site, -after and -before"
+                    error "scdoze: $name: give one of -site, -at, -after and -before"
                 }
                 set placement [list $option $value]
             }
@@ -181,11 +182,16 @@ proc scdoze::device {name type args} {
 
     # GATE POSITION
     if {$placement eq "" && $column eq ""} {
-        error "scdoze: $name: no position, give -site, -after, -before, -over or -under"
+        error "scdoze: $name: no position, give -site, -at, -after, -before, -over or -under"
     }
     if {$placement ne ""} {
         lassign $placement option value
-        if {$option eq "-site"} {
+        if {$option eq "-at"} {
+            if {![string is double -strict $value]} {
+                error "scdoze: $name: -at $value is not a position in um"
+            }
+            set first $value
+        } elseif {$option eq "-site"} {
             if {![string is integer -strict $value]} {
                 error "scdoze: $name: -site $value is off the CoreSite grid, give a whole site number"
             }
@@ -256,7 +262,7 @@ proc scdoze::device {name type args} {
         error "scdoze: $name: diffusion [um $left] to [um $right] comes within $side_clearance um of the cell's sides"
     }
     set shared {}
-    if {$placement ne "" && [lindex $placement 0] ne "-site"} {
+    if {$placement ne "" && [lindex $placement 0] in {-after -before}} {
         set shared [lindex $placement 1]
     }
     dict for {other data} $devices {
@@ -311,10 +317,28 @@ proc scdoze::device {name type args} {
     return $name
 }
 
+# Vertical extent of the diffusion at a source or drain column. A narrow
+# device is widened to the contact there.
+proc scdoze::column_span {name} {
+    variable narrow_width
+    variable contact_half
+    variable diffusion_past_contact
+    set device [info_of $name]
+    set low [dict get $device bottom]
+    set high [dict get $device top]
+    if {[dict get $device w] < $narrow_width - 0.0025} {
+        set middle [expr {($low + $high) / 2.0}]
+        set reach [expr {$contact_half + $diffusion_past_contact}]
+        return [list [expr {$middle - $reach}] [expr {$middle + $reach}]]
+    }
+    return [list $low $high]
+}
+
 # Two devices of different widths that share a column meet in a step. The
 # wider diffusion is cut back to 0.07 um from the narrower gate (Gat.d) and
 # its contacts shrink to those of the narrower device.
 proc scdoze::step {first second column} {
+    variable narrow_width
     variable gate_to_contact
     variable contact_half
     variable diffusion_past_contact
@@ -328,6 +352,10 @@ proc scdoze::step {first second column} {
     } else {
         lassign [list $second $first] narrow wide
     }
+    # Both are widened to the contact there already.
+    if {[dict get [info_of $wide] w] < $narrow_width - 0.0025} {
+        return
+    }
     set thin [info_of $narrow]
     set side [expr {[lindex [dict get $thin gates] 0] > $column ? 1 : -1}]
     set edge [expr {$column + $side * ($gate_to_contact - 0.07)}]
@@ -335,8 +363,8 @@ proc scdoze::step {first second column} {
     set type [dict get $thin type]
     set diffusion [expr {$type eq "nmos" ? "ndiff" : "pdiff"}]
     set contact [expr {$type eq "nmos" ? "ndc" : "pdc"}]
-    set low [dict get $thin bottom]
-    set high [dict get $thin top]
+    # A narrow device has its contact on diffusion widened to 0.30 um.
+    lassign [column_span $narrow] low high
     set reach $diffusion_past_contact
     set pieces {}
     if {[dict get [info_of $wide] bottom] < $low} {

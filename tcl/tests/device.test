@@ -53,4 +53,31 @@ test device-7 {a narrow device's column can lose its contact} -body {
     layers_at [scdoze::col MN1 1] 0.82
 } -result {ndiff}
 
+test device-8 {a gate placed with -at stands at that position} -body {
+    fresh probe_at 6
+    scdoze::nmos MN1 -w 0.42 -at 1.035
+    scdoze::um [scdoze::gate MN1]
+} -result {1.035}
+
+test device-9 {a position that is not a number is refused} -body {
+    fresh probe_at_bad 6
+    scdoze::nmos MN1 -w 0.42 -at left
+} -returnCodes error -match glob -result {*-at left is not a position in um*}
+
+test device-10 {a narrow device keeps its contact on a column it shares with a wide one} -body {
+    fresh probe_step 6
+    scdoze::nmos MN1 -w 0.80 -site 2
+    scdoze::nmos MN2 -w 0.15 -after MN1 -bottom 0.745
+    set x [scdoze::col MN2 0]
+    list [expr {"ndiffc" in [layers_at $x 0.82]}] [expr {"ndiffc" in [layers_at $x 1.10]}]
+} -result {1 0}
+
+test device-11 {two narrow devices of different widths share a widened column unchanged} -body {
+    fresh probe_narrow_pair 6
+    scdoze::nmos MN1 -w 0.22 -site 2 -bottom 0.71
+    scdoze::nmos MN2 -w 0.15 -after MN1 -bottom 0.745
+    set x [scdoze::col MN2 0]
+    list [expr {"ndiffc" in [layers_at $x 0.82]}] [layers_at [expr {$x + 0.14}] 0.70]
+} -result {1 ndiff}
+
 finish_tests
