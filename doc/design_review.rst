@@ -115,12 +115,14 @@ schematic, and ran ngspice decks on the schematic at tt and ss.
        236 ps against 192 ps (ratio 1.23, limit 1.3). A data change after the edge discharges the
        armed sensing node through MN2 or MN4 until the slave has fully flipped.
      - high
-     - Not fixed yet. Cutting the data pull-downs with the slave nodes took the hold to -10 and
-       34 ps but let the idle sensing node float during the flip and slowed clock-to-Q to 288 ps.
-       Longer MN2 and MN4 (0.30/0.60 um) gave 29 and 52 ps but slow the disarming of a glitch.
-       The circuit is revised with the flops bench.
-     - Not built yet: flops bench, rows dcsff_hold and dcsff_clock_to_q. The figures here are from
-       an exploratory ngspice bisection on the schematic that is not part of the repository.
+     - Fixed with the revised core of 31 transistors: each keeper is gated by the inverse of its
+       own sensing node on a clock foot of its own, so it no longer drains the armed node during
+       the write, and the sizes come from the sizing study (doc/dcsff.md). On the extracted
+       layout the hold excess is 22.2 ps at tt and 11.8 ps at ss, and the slower clock-to-Q is
+       1.20 and 1.22 times that of sg13g2_dfrbp_1.
+     - Rows dcsff_hold and dcsff_clock_to_q of the flops bench, met at tt and ss; figures in
+       doc/dcsff.md, "Beside sg13g2_dfrbp_1". The retention flop keeps the first core, so its
+       rows rdcsff_hold and rdcsff_clock_to_q stay open in signoff/pending until its redraw.
    * - 10
      - On the extracted netlist the characteriser's CLK-to-Q runs at 0.33 to 1.26 ns of CLK slew
        at tt failed to capture. At the edge the keeper of the armed sensing node (MN11 or MN12,
@@ -130,12 +132,11 @@ schematic, and ran ngspice decks on the schematic at tt and ss.
        with 0.5 um, passed at tt and ss with 1.0 um, and still failed at ss, -40 C, at 1.26 and
        2.5 ns. The schematic with 0.5 um keepers fails at -40 C as well.
      - high
-     - The keepers are 0.30/1.00 um, which passes at tt and ss as the specification's corners
-       give them. A keeper that is off while its node is armed needs the inverse of the sensing
-       node, two more devices for each node, which the area goal does not leave room for in this
-       layout. The cold corner stays open.
-     - Our own row dcsff_clock_slew (bench slowclock, every slew of the grid at -40 and 125 C at
-       both corners), open in signoff/pending for -40 C.
+     - Fixed with the revised core: the keeper is gated by the inverse of its own sensing node, so
+       it is off while that node is armed and cannot drain it at any clock slew. The two inverters
+       added four devices, which the redrawn 28-site layout holds within the area goal.
+     - Row dcsff_clock_slew (bench slowclock: every CLK slew of the kit's grid at -40 and 125 C
+       at tt and ss, extracted netlist), met in all four runs; no longer in signoff/pending.
    * - 11
      - The plan puts the VDDAO track on a Metal3 routing track. The row template first set it at
        2.88 um, a whole number of 0.48 um pitches in the cell's own coordinates. Rows are 3.78 um,

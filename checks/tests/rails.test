@@ -12,8 +12,9 @@ set gds [file join $runs cases.gds]
 file delete -force $runs
 file mkdir $runs
 
-# Metal2 tracks of the flop core over the rails, until the core is redrawn
-set redraw {scdoze_dcsff_1 scdoze_rdcsff_1}
+# Metal2 tracks of the first flop core over the rails, which the retention
+# flop keeps until its two-row redraw
+set redraw {scdoze_rdcsff_1}
 
 # HELPERS
 

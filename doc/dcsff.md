@@ -129,3 +129,79 @@ The command prints the other points at ss as well. What the study showed:
 - The chosen sizes meet every row at both corners only with the wiring cut to about 0.6 of the first layout's and CLK to 0.8 fF. At 0.8 clock-to-Q is over its 1.3 limit. The redraw therefore puts the five CLK gates side by side and keeps qb and qi short.
 
 Earlier trial points were run with a scratch script outside the repository while the topology was chosen; only the points above are kept in the probe.
+
+## Layout
+
+The cell is 28 sites wide (13.44 by 3.78 um, 50.80 um2), in one gated row, with its layout source in tcl/dcsff.tcl. From the left:
+
+| Columns | Devices |
+|---|---|
+| S | data inverter and both sensing stacks, with the long data pull-downs MN2 and MN4 under the short PMOS of the same gate |
+| L | the half that drives qb (MN8, MN6, MP6, MP7, MP8, clock foot MN5), with the dcs1 inverter at its left end |
+| K | the dcs1 keeper MN11 under the arming pull-up MP1 |
+| R | the half that drives qi (MN7, MN9, MP9, MP10, MP11, clock foot MN13) and the output inverter |
+| E | the dcs2 keeper MN12 and the dcs2 inverter |
+
+The five clocked gates (MN5 and MP8 in one column, MP1, MN13 and MP11 in one column) lie within 2.1 um, so CLK is one short Metal1 run, and its pin is that run. The pins D, CLK and Q are on Metal1. No Metal2 lies over either rail (`make rails`), so a power grid can drop vias anywhere on them. Inside the cell, Metal2 carries dcs2 from S to R and E above the P contacts, pc from S to MP1 just below it, the two clock feet sr1 and sr2 on the N contacts, qb over K, and the drops between the Metal1 tracks.
+
+The keeper of dcs2 found no room in K, so its foot sr2 runs 2.1 um over R on Metal2. The narrow devices (0.15 um) have their contacts on diffusion widened to 0.30 um, and where one shares a column with a wider device the generator now keeps that widened contact (tcl/tests/device.test, tests device-10 and device-11).
+
+The table compares the wiring of each net with that of the first layout, as the sizing study counts it: every extracted capacitor of the net, coupling counted in full into both of its nets. The figures are read from build/extracted/scdoze_dcsff_1.spice after `make extract`.
+
+| Net | First layout (fF) | Now (fF) | Ratio |
+|---|---|---|---|
+| CLK | 2.72 | 1.34 | 0.49 |
+| qb | 5.00 | 3.74 | 0.75 |
+| qi | 4.83 | 3.93 | 0.81 |
+| dcs1 | 2.03 | 3.39 | 1.67 |
+| dcs2 | 2.99 | 4.29 | 1.44 |
+| db | 1.36 | 1.39 | 1.02 |
+| pc | 0.78 | 2.06 | 2.64 |
+| sr1, sr2 | 1.27 (one shared foot) | 0.63, 0.61 | |
+| dcs1b, dcs2b | | 1.97, 0.64 | |
+
+Only CLK came near the 0.6 that the study asked for, yet the drawn cell meets every row of the flops bench (next section), with clock-to-Q at 1.20 where the study's chosen point at 0.6 gave 1.25. The study lumped each net's wiring into one capacitor to VSS. We have not traced which part of that model made it pessimistic. The largest couplings in the drawn cell are qb to qi (1.33 fF, t5 and t6 run side by side through S and L), dcs2 to pc (1.29 fF, the two Metal2 tracks) and dcs1 to qi (0.98 fF). A later redraw that parts qb from qi is the first place to look for more speed.
+
+## Beside sg13g2_dfrbp_1
+
+The flops bench measures scdoze_dcsff_1 and sg13g2_dfrbp_1 on their extracted netlists, each driven by sg13g2_buf_1 on CLK and D, with 5 fF on Q, over 200 cycles at 100 MHz. The figures below come from `signoff sim signoff/scdoze.toml flops --corner tt` and `--corner ss` on the layout in tcl/dcsff.tcl, run on 2026-12-20 before its merge.
+
+| Row | Limit | tt | ss |
+|---|---|---|---|
+| dcsff_energy_idle, e0 ratio | 0.25 | 0.203 | 0.202 |
+| dcsff_energy_full, e100 ratio | 1.0 | 0.798 | 0.798 |
+| dcsff_energy_peak | 1.0 | 0.798 | 0.798 |
+| dcsff_clock_to_q, slower edge | 1.3 | 1.199 | 1.216 |
+| dcsff_data_to_q, setup plus clock-to-Q | 1.5 | 1.373 | 1.336 |
+| dcsff_hold, excess over the kit | 50 ps | 22.2 ps | 11.8 ps |
+| dcsff_leakage, mean over the states | 1.0 | 0.547 | 0.670 |
+
+| Figure | scdoze_dcsff_1 tt | sg13g2_dfrbp_1 tt | scdoze_dcsff_1 ss | sg13g2_dfrbp_1 ss |
+|---|---|---|---|---|
+| energy per cycle at 0% (fJ) | 5.48 | 27.06 | 4.38 | 21.77 |
+| energy per cycle at 100% (fJ) | 52.08 | 65.26 | 42.00 | 52.65 |
+| clock-to-Q, slower edge (ps) | 216.6 | 180.7 | 353.8 | 291.0 |
+| setup (ps) | 253.5 | 161.8 | 402.8 | 275.5 |
+| hold (ps) | 5.8 | -16.4 | -2.8 | -14.6 |
+| mean leakage (pW) | 289.0 | 527.8 | 1862.5 | 2780 |
+
+The stretch rows (e0 under 0.10, e100 under 0.75, clock-to-Q under 1.0) are not met. The energy at 0% is mostly the CLK pin, 3.84 fF at tt in lib/scdoze_tt_1p20V_25C.lib against the kit's 2.80 fF, but the kit's flop also charges its two internal clock inverters on every edge.
+
+`make plot` draws the energy per cycle against data activity for the three flops at each corner into build/flops/energy_tt.png and build/flops/energy_ss.png.
+
+## Node states
+
+With D equal to Q no node moves. The probe walks through the eight states of CLK, D and Q on the schematic and reads every net 10 ns into each state and at its end (`tclsh benches/probes/dcsff.tcl states -corner tt -temp 25 -vdd 1.2 -dir build/probes/states_tt`). The sensing nodes and their feet, at the end of each state:
+
+| CLK D Q | dcs1 | dcs2 | dcs1b | dcs2b | sr1 | sr2 |
+|---|---|---|---|---|---|---|
+| 0 0 0 | 0.000 | 0.000 | 1.200 | 1.200 | 0.000 | 0.000 |
+| 1 0 0 | 0.000 | 0.000 | 1.200 | 1.200 | 0.000 | 0.000 |
+| 1 1 0 | -0.001 | 0.000 | 1.199 | 1.200 | 0.000 | 0.000 |
+| 0 1 0 | 1.198 | 0.000 | -0.026 | 1.200 | 1.051 | 0.000 |
+| 1 1 1 | 0.000 | 0.000 | 1.179 | 1.200 | 0.000 | 0.000 |
+| 1 0 1 | 0.000 | 0.000 | 1.200 | 1.200 | 0.000 | 0.000 |
+| 0 0 1 | 0.000 | 1.199 | 1.200 | -0.023 | 0.000 | 1.044 |
+| 0 1 1 | 0.001 | -0.002 | 1.201 | 1.203 | 0.001 | 0.008 |
+
+A node is armed only with CLK low and D unlike Q. Its foot then floats up through the set or reset device, which is off at its source, and falls again at the edge. The toggle bench counts no crossing of any internal net at 0% activity with D = Q = 0 and with D = Q = 1 on the extracted netlist (dcsff_still, 0 at tt and ss, `signoff sim signoff/scdoze.toml toggle`).

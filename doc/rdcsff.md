@@ -76,7 +76,18 @@ The retention rows are from `signoff sim signoff/scdoze.toml retention` (bench r
 
 The 30 mismatch samples gave a standby ratio of 0.139 to 0.195 at tt. The bench takes sg13g2_dfrbp_1's leakage as the mean of its two stored values with CLK low, on its extracted netlist: 515 pW at tt and 2627 pW at ss.
 
-CLK to Q is slower than scdoze_dcsff_1's (133 / 277 ps at tt) because qi and qb carry the SAVE and RESTORE stacks, the clear and the longer wiring; against sg13g2_dfrbp_1's slower edge (190 ps) the falling edge is 1.85 times, over the specification's 1.4 for rdcsff_clock_to_q. That row waits for the flops bench.
+The flops bench (`signoff sim signoff/scdoze.toml flops --corner tt` and `--corner ss`, extracted netlists, run on 2026-12-20) measures the first core with its retention devices beside sg13g2_dfrbp_1. qi and qb carry the SAVE and RESTORE stacks, the clear and the longer wiring of the always-on cell, and the first core's keepers drain the armed node on every capture.
+
+| Row | Limit | tt | ss |
+|---|---|---|---|
+| rdcsff_energy_idle | 0.35 | 0.284 | 0.284 |
+| rdcsff_energy_peak | 1.2 | 0.968 | 0.965 |
+| rdcsff_clock_to_q | 1.4 | 2.183 | 2.207 |
+| rdcsff_data_to_q | 1.6 | 2.561 | 2.327 |
+| rdcsff_hold | 50 ps | 213.2 ps | 341.0 ps |
+| rdcsff_leakage | 1.3 | 1.151 | 0.923 |
+
+The three timing rows stay open in signoff/pending until the two-row redraw carries the revised core into the cell.
 
 ## Deep-standby power at ss
 
@@ -91,4 +102,4 @@ signoff's logic check pulses RESTORE only straight after a SAVE, so it never see
 
 ## Not built yet
 
-The minimum SAVE and RESTORE pulse widths (figures of the characterisation in the plan), internal energy of SAVE and RESTORE pulses (it depends on whether the balloon already holds Q, which a Liberty when cannot name), the planted fault restore_tied_off of review finding 13, and the flops bench rows rdcsff_*.
+The minimum SAVE and RESTORE pulse widths (figures of the characterisation in the plan), internal energy of SAVE and RESTORE pulses (it depends on whether the balloon already holds Q, which a Liberty when cannot name), the planted fault restore_tied_off of review finding 13, and the revised core, whose absence leaves the rows rdcsff_clock_to_q, rdcsff_data_to_q and rdcsff_hold open.
