@@ -142,7 +142,7 @@ The cell is 28 sites wide (13.44 by 3.78 um, 50.80 um2), in one gated row, with 
 | R | the half that drives qi (MN7, MN9, MP9, MP10, MP11, clock foot MN13) and the output inverter |
 | E | the dcs2 keeper MN12 and the dcs2 inverter |
 
-The five clocked gates (MN5 and MP8 in one column, MP1, MN13 and MP11 in one column) lie within 2.1 um, so CLK is one short Metal1 run, and its pin is that run. The pins D, CLK and Q are on Metal1. No Metal2 lies over either rail (`make rails`), so a power grid can drop vias anywhere on them. Inside the cell, Metal2 carries dcs2 from S to R and E above the P contacts, pc from S to MP1 just below it, the two clock feet sr1 and sr2 on the N contacts, qb over K, and the drops between the Metal1 tracks.
+The five clocked gates (MN5 and MP8 in one column, MP1, MN13 and MP11 in one column) lie within 2.1 um, so CLK is one short Metal1 run on which its pin lies. The pins D, CLK and Q are on Metal1. No Metal2 lies over either rail (`make rails`), so a power grid can drop vias anywhere on them. Inside the cell, Metal2 carries dcs2 from S to R and E above the P contacts, pc from S to MP1 just below it, the two clock feet sr1 and sr2 on the N contacts, qb over K, dcs1 over the gate contact of MN11, and the drops between the Metal1 tracks.
 
 The keeper of dcs2 found no room in K, so its foot sr2 runs 2.1 um over R on Metal2. The narrow devices (0.15 um) have their contacts on diffusion widened to 0.30 um, and where one shares a column with a wider device the generator now keeps that widened contact (tcl/tests/device.test, tests device-10 and device-11).
 
@@ -160,7 +160,7 @@ The table compares the wiring of each net with that of the first layout, as the 
 | sr1, sr2 | 1.27 (one shared foot) | 0.63, 0.61 | |
 | dcs1b, dcs2b | | 1.97, 0.64 | |
 
-Only CLK came near the 0.6 that the study asked for, yet the drawn cell meets every row of the flops bench (next section), with clock-to-Q at 1.20 where the study's chosen point at 0.6 gave 1.25. The study lumped each net's wiring into one capacitor to VSS. We have not traced which part of that model made it pessimistic. The largest couplings in the drawn cell are qb to qi (1.33 fF, t5 and t6 run side by side through S and L), dcs2 to pc (1.29 fF, the two Metal2 tracks) and dcs1 to qi (0.98 fF). A later redraw that parts qb from qi is the first place to look for more speed.
+Only CLK and the clock feet came near the 0.6 that the study asked for, yet the drawn cell meets every row of the flops bench (next section), with clock-to-Q at 1.20 where the study's chosen point at 0.6 gave 1.25. The study lumped each net's wiring into one capacitor to VSS. We have not traced which part of that model made it pessimistic. The largest couplings in the drawn cell are qb to qi (1.33 fF, t5 and t6 run side by side through S and L), dcs2 to pc (1.29 fF, the two Metal2 tracks) and dcs1 to qi (0.98 fF). A later redraw that parts qb from qi is the first place to look for more speed.
 
 ## Beside sg13g2_dfrbp_1
 
