@@ -38,7 +38,6 @@ namespace eval scdoze {
 }
 
 proc scdoze::dcsff_core {} {
-    variable devices
     variable dcs2_track
     variable pc_track
 
@@ -102,7 +101,7 @@ proc scdoze::dcsff_core {} {
         rail $device $index
     }
 
-    # D: one poly bridge on t5 joins the four D gates, the pin sits on its contact.
+    # D: a poly bridge on t5 joins the four D gates, with the pin on its contact
     set y5 [y t5]
     extend MN0 $y5
     extend MP0 $y5
@@ -112,7 +111,7 @@ proc scdoze::dcsff_core {} {
     pcont [gate MP0] $y5
     pin D [expr {[gate MP0] - 0.13}] 1.81 [expr {[gate MP0] + 0.13}] 2.36 -direction input
 
-    # db: both drains to t3, which runs to the long gate of MN2.
+    # db: both drains to t3, which runs to the long gate of MN2
     set x [col MN0 0]
     m1 $x [y n] $x [y t7] [col MP0 0] [y t7] [col MP0 0] [y p]
     set pad 3.60
