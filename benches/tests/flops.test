@@ -302,6 +302,73 @@ test hand_liberty {clock-to-Q, setup and hold agree with the characteriser's Lib
     set result
 } -result {0 cq 1 setup 1 hold 1}
 
+# IDLE CLOCK ENERGY AGAINST THE LIBERTY
+# signoff's energy item for CLK at D = Q = 0 is open in signoff/pending: its
+# deck toggles CLK right after the edge that captured that state, while the
+# capture still recharges the sensing stack. This stands in for it. A cycle at
+# 0% activity must cost the Liberty's CLK capacitance times VDD squared plus
+# the CLK pin's rise and fall energy in that state, within 5%.
+
+# The CLK capacitance (fF) and the rise and fall energy (fJ) at D = Q = 0 of a
+# flop in a parsed Liberty
+proc idle_clock {library name} {
+    set pin [libread::child [libread::child $library cell $name] pin CLK]
+    set capacitance [expr {1000 * [libread::attribute $pin capacitance]}]
+    set energy {}
+    foreach group [libread::children $pin internal_power] {
+        if {[dict exists $group attributes when] && [libread::attribute $group when] eq "!D&!Q"} {
+            foreach edge {rise_power fall_power} {
+                lappend energy [expr {1000 * [lindex [libread::values [libread::child $group $edge]] 0 0]}]
+            }
+        }
+    }
+    if {[llength $energy] != 2} {
+        error "Liberty: $name has no CLK energy at !D&!Q"
+    }
+    return [list $capacitance {*}$energy]
+}
+
+# 1 where MEASURED lies within SHARE of EXPECTED, 0 where it does not
+proc within {expected measured share} {
+    foreach value [list $expected $measured $share] {
+        if {![string is double -strict $value]} {
+            error "not a number: \"$value\""
+        }
+    }
+    expr {abs($measured - $expected) <= $share * abs($expected)}
+}
+
+test idle_within_limit {4.9% over and under the Liberty's figure are within 5%} -body {
+    list [within 5.0 5.245 0.05] [within 5.0 4.755 0.05]
+} -result {1 1}
+
+test idle_past_limit {5.1% over and under are not} -body {
+    list [within 5.0 5.255 0.05] [within 5.0 4.745 0.05]
+} -result {0 0}
+
+test idle_garbled {a figure that is not a number fails} -body {
+    within 5.0 n/a 0.05
+} -returnCodes error -result {not a number: "n/a"}
+
+test idle_no_state {a Liberty without the CLK energy at D = Q = 0 fails} -body {
+    set library [libread::parse {library (x) { cell (f) { pin (CLK) { capacitance : 0.004; } } }}]
+    idle_clock $library f
+} -returnCodes error -result {Liberty: f has no CLK energy at !D&!Q}
+
+test hand_liberty_idle {a cycle at 0% activity costs the Liberty's idle clock energy} -body {
+    set handle [open [file join $root lib scdoze_tt_1p20V_25C.lib]]
+    set library [libread::parse [read $handle]]
+    close $handle
+    lassign [idle_clock $library scdoze_dcsff_1] capacitance rise fall
+    set expected [expr {$capacitance * 1.2 * 1.2 + $rise + $fall}]
+    lassign [bench hand_liberty_idle -netlist [list [file join $extracted scdoze_dcsff_1.spice] {*}[kit_cells]] \
+        {*}[tt] -flops scdoze_dcsff_1 -kit sg13g2_dfrbp_1 -parts energy -activities 0] status figures
+    set measured [dict get $figures dcsff_e0_fj]
+    puts [format "hand_liberty_idle: %.3f fJ a cycle, Liberty %.3f fJ (CLK %.3f fF, rise %.3f, fall %.3f fJ)" \
+        $measured $expected $capacitance $rise $fall]
+    list $status [within $expected $measured 0.05]
+} -result {0 1}
+
 # TIME STEP
 
 # One energy point and one clock-to-Q of scdoze_dcsff_1 and the kit, at the

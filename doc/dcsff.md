@@ -187,6 +187,8 @@ The flops bench measures scdoze_dcsff_1 and sg13g2_dfrbp_1 on their extracted ne
 
 The stretch rows (e0 under 0.10, e100 under 0.75, clock-to-Q under 1.0) are not met. The energy at 0% is mostly the CLK pin, 3.84 fF at tt in lib/scdoze_tt_1p20V_25C.lib against the kit's 2.80 fF, but the kit's flop also charges its two internal clock inverters on every edge.
 
+A capture leaves pc and the sensing stack that it used partly discharged, and MP1 recharges them at the next falling CLK edge. That edge draws 3.58 fJ from VDD at tt where an idle falling edge draws 1.93 fJ, and each rising edge gives 1.91 fJ back (an ngspice run of the extracted netlist with signoff's input waveforms, outside the repository). Our Liberty puts the recharge in the capture's energy and gives the CLK pin about 0 fJ per idle cycle, which the flops bench's energy at 0% activity confirms (test hand_liberty_idle in benches/tests/flops.test). signoff's energy item for CLK at D = Q = 0 toggles CLK right after a capture at tt and counts the recharge there, so it stays open in signoff/pending.
+
 `make plot` draws the energy per cycle against data activity for the three flops at each corner into build/flops/energy_tt.png and build/flops/energy_ss.png.
 
 ## Node states
