@@ -266,11 +266,3 @@ proc scdoze::dcsff_core {} {
     pcont [gate MN12] [y t4]
     m1 [gate MN12] [y t4] $x [y t4]
 }
-
-# Via on track Y right over the contact band of column X, BAND n or p, with
-# Metal1 as wide as the via pad between them to close the notch (M1.b)
-proc scdoze::drain {x y band} {
-    via $x $y h h
-    set edge [expr {$band eq "n" ? [y n] + 0.08 : [y p] - 0.08}]
-    rect m1 [expr {$x - 0.145}] $edge [expr {$x + 0.145}] $y
-}
