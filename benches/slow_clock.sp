@@ -1,10 +1,12 @@
-* scdoze_dcsff_1 storing a 1, then capturing a 0, a 1 and a 0 on CLK edges of every slew of the kit's grid
+* scdoze_dcsff_1 and scdoze_rdcsff_1 storing a 1, then capturing a 0, a 1 and a 0 on CLK edges of every slew of the kit's grid
 * CLK rises at 1, 21, 41 and 61 ns and falls at 11, 31 and 51 ns. Each edge is a straight ramp whose
 * 20 to 80 percent time is the slew, so the full ramp is the slew over 0.6 and at most 4.2 ns,
 * within the 10 ns phases. D starts at 1, falls at 16 ns, rises at 36 ns and falls at 56 ns, 5 ns
 * after a falling edge starts and 5 ns before the next rising edge starts, so no CLK ramp overlaps a
 * D change. The edge at 1 ns stores the 1 from whatever state the cell powers up in, and Q is read
-* before every later edge as well, so each later edge is judged on a change of Q.
+* before every later edge as well, so each later edge is judged on a change of Q. Each clock source
+* drives one scdoze_dcsff_1 and one scdoze_rdcsff_1, whose SAVE and RESTORE stay low and whose
+* VDDAO is the supply.
 VVDD VDD 0 {vdd}
 VVSS VSS 0 0
 VD d 0 PWL(0 {vdd} 16n {vdd} 16.05n 0 36n 0 36.05n {vdd} 56n {vdd} 56.05n 0)
@@ -51,6 +53,22 @@ VC6 c6 0 PWL(0 0 1n 0 {1n + ramp6} {vdd} 11n {vdd} {11n + ramp6} 0 21n 0 {21n + 
 X6 q6 c6 d VDD VSS scdoze_dcsff_1
 CQ6 q6 0 1f
 
+* RETENTION FLOPS ON THE SAME CLOCKS
+X7 q7 c0 d VSS VSS VDD VDD VSS scdoze_rdcsff_1
+CQ7 q7 0 1f
+X8 q8 c1 d VSS VSS VDD VDD VSS scdoze_rdcsff_1
+CQ8 q8 0 1f
+X9 q9 c2 d VSS VSS VDD VDD VSS scdoze_rdcsff_1
+CQ9 q9 0 1f
+X10 q10 c3 d VSS VSS VDD VDD VSS scdoze_rdcsff_1
+CQ10 q10 0 1f
+X11 q11 c4 d VSS VSS VDD VDD VSS scdoze_rdcsff_1
+CQ11 q11 0 1f
+X12 q12 c5 d VSS VSS VDD VDD VSS scdoze_rdcsff_1
+CQ12 q12 0 1f
+X13 q13 c6 d VSS VSS VDD VDD VSS scdoze_rdcsff_1
+CQ13 q13 0 1f
+
 .tran 5p 75n
 .control
 set num_threads=1
@@ -93,5 +111,42 @@ meas tran one_b6 find v(q6) at=60n
 meas tran zero_c6 find v(q6) at=74n
 let ok = ok and (one_p6 gt 0.9 * supply) and (zero_a6 lt 0.1 * supply) and (one_b6 gt 0.9 * supply) and (zero_c6 lt 0.1 * supply)
 echo "dcsff_capture_ok = $&ok"
+let rdcsff_ok = 1
+meas tran one_p7 find v(q7) at=20n
+meas tran zero_a7 find v(q7) at=40n
+meas tran one_b7 find v(q7) at=60n
+meas tran zero_c7 find v(q7) at=74n
+let rdcsff_ok = rdcsff_ok and (one_p7 gt 0.9 * supply) and (zero_a7 lt 0.1 * supply) and (one_b7 gt 0.9 * supply) and (zero_c7 lt 0.1 * supply)
+meas tran one_p8 find v(q8) at=20n
+meas tran zero_a8 find v(q8) at=40n
+meas tran one_b8 find v(q8) at=60n
+meas tran zero_c8 find v(q8) at=74n
+let rdcsff_ok = rdcsff_ok and (one_p8 gt 0.9 * supply) and (zero_a8 lt 0.1 * supply) and (one_b8 gt 0.9 * supply) and (zero_c8 lt 0.1 * supply)
+meas tran one_p9 find v(q9) at=20n
+meas tran zero_a9 find v(q9) at=40n
+meas tran one_b9 find v(q9) at=60n
+meas tran zero_c9 find v(q9) at=74n
+let rdcsff_ok = rdcsff_ok and (one_p9 gt 0.9 * supply) and (zero_a9 lt 0.1 * supply) and (one_b9 gt 0.9 * supply) and (zero_c9 lt 0.1 * supply)
+meas tran one_p10 find v(q10) at=20n
+meas tran zero_a10 find v(q10) at=40n
+meas tran one_b10 find v(q10) at=60n
+meas tran zero_c10 find v(q10) at=74n
+let rdcsff_ok = rdcsff_ok and (one_p10 gt 0.9 * supply) and (zero_a10 lt 0.1 * supply) and (one_b10 gt 0.9 * supply) and (zero_c10 lt 0.1 * supply)
+meas tran one_p11 find v(q11) at=20n
+meas tran zero_a11 find v(q11) at=40n
+meas tran one_b11 find v(q11) at=60n
+meas tran zero_c11 find v(q11) at=74n
+let rdcsff_ok = rdcsff_ok and (one_p11 gt 0.9 * supply) and (zero_a11 lt 0.1 * supply) and (one_b11 gt 0.9 * supply) and (zero_c11 lt 0.1 * supply)
+meas tran one_p12 find v(q12) at=20n
+meas tran zero_a12 find v(q12) at=40n
+meas tran one_b12 find v(q12) at=60n
+meas tran zero_c12 find v(q12) at=74n
+let rdcsff_ok = rdcsff_ok and (one_p12 gt 0.9 * supply) and (zero_a12 lt 0.1 * supply) and (one_b12 gt 0.9 * supply) and (zero_c12 lt 0.1 * supply)
+meas tran one_p13 find v(q13) at=20n
+meas tran zero_a13 find v(q13) at=40n
+meas tran one_b13 find v(q13) at=60n
+meas tran zero_c13 find v(q13) at=74n
+let rdcsff_ok = rdcsff_ok and (one_p13 gt 0.9 * supply) and (zero_a13 lt 0.1 * supply) and (one_b13 gt 0.9 * supply) and (zero_c13 lt 0.1 * supply)
+echo "rdcsff_capture_ok = $&rdcsff_ok"
 .endc
 .end

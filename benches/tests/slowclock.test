@@ -9,7 +9,8 @@ set root [file normalize [file join [file dirname [info script]] .. ..]]
 set deck [file join $root benches slow_clock.sp]
 set cases [file join $root tests cases]
 set runs [file join $root build tests slowclock]
-set names {dcsff_capture_ok}
+set names {dcsff_capture_ok rdcsff_capture_ok}
+set cdl [file join $root cells scdoze_rdcsff_1 scdoze_rdcsff_1.cdl]
 source [file join $root benches tests deck.tcl]
 file delete -force $runs
 cd $root
@@ -23,10 +24,10 @@ proc misses {name} {
     set supply [dict get $values supply]
     set missed {}
     dict for {key value} $values {
-        if {[regexp {^zero_[ac]\d$} $key] && $value >= 0.1 * $supply} {
+        if {[regexp {^zero_[ac]\d+$} $key] && $value >= 0.1 * $supply} {
             lappend missed $key
         }
-        if {[regexp {^one_[pb]\d$} $key] && $value <= 0.9 * $supply} {
+        if {[regexp {^one_[pb]\d+$} $key] && $value <= 0.9 * $supply} {
             lappend missed $key
         }
     }
@@ -38,57 +39,107 @@ proc misses {name} {
 test ideal {an ideal flop captures every value at every slew} -body {
     lassign [bench ideal slow_ideal.spice] status figures
     list $status $figures [misses ideal]
-} -result {0 {{dcsff_capture_ok = 1}} {}}
+} -result {0 {{dcsff_capture_ok = 1} {rdcsff_capture_ok = 1}} {}}
 
 test high_past {Q high at 0.89 of the supply is not a 1} -body {
     lassign [bench high_past slow_high_past.spice] status figures
     list $status $figures [misses high_past]
-} -result {0 {{dcsff_capture_ok = 0}} {one_p0 one_b0 one_p1 one_b1 one_p2 one_b2 one_p3 one_b3 one_p4 one_b4 one_p5 one_b5 one_p6 one_b6}}
+} -result {0 {{dcsff_capture_ok = 0} {rdcsff_capture_ok = 0}} {one_p0 one_b0 one_p1 one_b1 one_p2 one_b2 one_p3 one_b3 one_p4 one_b4 one_p5 one_b5 one_p6 one_b6 one_p7 one_b7 one_p8 one_b8 one_p9 one_b9 one_p10 one_b10 one_p11 one_b11 one_p12 one_b12 one_p13 one_b13}}
 
 test high_inside {Q high at 0.91 of the supply is a 1} -body {
     bench high_inside slow_high_inside.spice
-} -result {0 {{dcsff_capture_ok = 1}}}
+} -result {0 {{dcsff_capture_ok = 1} {rdcsff_capture_ok = 1}}}
 
 test low_past {Q low at 0.11 of the supply is not a 0} -body {
     lassign [bench low_past slow_low_past.spice] status figures
     list $status $figures [misses low_past]
-} -result {0 {{dcsff_capture_ok = 0}} {zero_a0 zero_c0 zero_a1 zero_c1 zero_a2 zero_c2 zero_a3 zero_c3 zero_a4 zero_c4 zero_a5 zero_c5 zero_a6 zero_c6}}
+} -result {0 {{dcsff_capture_ok = 0} {rdcsff_capture_ok = 0}} {zero_a0 zero_c0 zero_a1 zero_c1 zero_a2 zero_c2 zero_a3 zero_c3 zero_a4 zero_c4 zero_a5 zero_c5 zero_a6 zero_c6 zero_a7 zero_c7 zero_a8 zero_c8 zero_a9 zero_c9 zero_a10 zero_c10 zero_a11 zero_c11 zero_a12 zero_c12 zero_a13 zero_c13}}
 
 test low_inside {Q low at 0.09 of the supply is a 0} -body {
     bench low_inside slow_low_inside.spice
-} -result {0 {{dcsff_capture_ok = 1}}}
+} -result {0 {{dcsff_capture_ok = 1} {rdcsff_capture_ok = 1}}}
 
 # MISSED EDGES
 
 test slowest_edge {a flop that takes no edge with a full ramp over 3 ns fails on the 2.51 ns copy alone, whose Q stays at the 1 it powers up with} -body {
     lassign [bench slowest_edge slow_slew_limit.spice] status figures
     list $status $figures [misses slowest_edge]
-} -result {0 {{dcsff_capture_ok = 0}} {zero_a6 zero_c6}}
+} -result {0 {{dcsff_capture_ok = 0} {rdcsff_capture_ok = 0}} {zero_a6 zero_c6 zero_a13 zero_c13}}
 
 test first_preset {a flop that keeps Q at 1 through the edge at 21 ns fails the check before the edge at 41 ns} -body {
     lassign [bench first_preset slow_first_preset.spice] status figures
     list $status $figures [misses first_preset]
-} -result {0 {{dcsff_capture_ok = 0}} {zero_a0 zero_a1 zero_a2 zero_a3 zero_a4 zero_a5 zero_a6}}
+} -result {0 {{dcsff_capture_ok = 0} {rdcsff_capture_ok = 0}} {zero_a0 zero_a1 zero_a2 zero_a3 zero_a4 zero_a5 zero_a6 zero_a7 zero_a8 zero_a9 zero_a10 zero_a11 zero_a12 zero_a13}}
 
 test first_from_zero {a flop that powers up at 0 and takes no first edge fails the check before the edge at 21 ns} -body {
     lassign [bench first_from_zero slow_first_zero.spice] status figures
     list $status $figures [misses first_from_zero]
-} -result {0 {{dcsff_capture_ok = 0}} {one_p0 one_p1 one_p2 one_p3 one_p4 one_p5 one_p6}}
+} -result {0 {{dcsff_capture_ok = 0} {rdcsff_capture_ok = 0}} {one_p0 one_p1 one_p2 one_p3 one_p4 one_p5 one_p6 one_p7 one_p8 one_p9 one_p10 one_p11 one_p12 one_p13}}
 
 test last_edge {a flop that takes no edge after 60 ns fails the last check} -body {
     lassign [bench last_edge slow_last.spice] status figures
     list $status $figures [misses last_edge]
-} -result {0 {{dcsff_capture_ok = 0}} {zero_c0 zero_c1 zero_c2 zero_c3 zero_c4 zero_c5 zero_c6}}
+} -result {0 {{dcsff_capture_ok = 0} {rdcsff_capture_ok = 0}} {zero_c0 zero_c1 zero_c2 zero_c3 zero_c4 zero_c5 zero_c6 zero_c7 zero_c8 zero_c9 zero_c10 zero_c11 zero_c12 zero_c13}}
 
-# SCHEMATIC
+# ONE CELL ALONE
 
-test schematic {the schematic captures every value at every slew at tt, 25 C} -setup {
-    set dir [file join $runs schematic_netlist]
-    file mkdir $dir
+test retention_slowest_edge {a retention flop that takes no edge with a full ramp over 3 ns fails its own figure alone} -body {
+    lassign [bench retention_slowest_edge slow_retention_slew_limit.spice] status figures
+    list $status $figures [misses retention_slowest_edge]
+} -result {0 {{dcsff_capture_ok = 1} {rdcsff_capture_ok = 0}} {zero_a13 zero_c13}}
+
+test plain_slowest_edge {a plain flop that takes no edge with a full ramp over 3 ns fails its own figure alone} -body {
+    lassign [bench plain_slowest_edge slow_plain_slew_limit.spice] status figures
+    list $status $figures [misses plain_slowest_edge]
+} -result {0 {{dcsff_capture_ok = 0} {rdcsff_capture_ok = 1}} {zero_a6 zero_c6}}
+
+test retention_pins {the retention flop runs with SAVE and RESTORE at VSS and VDDAO at the supply} -body {
+    bench retention_pins slow_retention_pins.spice
+} -result {0 {{dcsff_capture_ok = 1} {rdcsff_capture_ok = 1}}}
+
+test retention_pins_save_high {the same case fails in a copy of the deck with SAVE at the supply} -setup {
+    set handle [open $deck]
+    set text [read $handle]
+    close $handle
+    set copy [file join $runs save_high.sp]
+    file mkdir $runs
+    set handle [open $copy w]
+    puts -nonewline $handle [string map {{d VSS VSS VDD VDD VSS scdoze_rdcsff_1} {d VSS VDD VDD VDD VSS scdoze_rdcsff_1}} $text]
+    close $handle
 } -body {
-    lassign [bench schematic [probe::netlist $dir {}] tt] status figures
+    set lines [header "" 25 1.2]
+    lappend lines ".include [file join $cases slow_retention_pins.spice]"
+    lassign [simulate retention_pins_save_high $copy $lines] dir status
+    figures $dir $status
+} -result {0 {{dcsff_capture_ok = 1} {rdcsff_capture_ok = 0}}}
+
+# SCHEMATICS
+
+# Both schematics as one netlist for the deck
+proc schematics {dir} {
+    file mkdir $dir
+    set plain [probe::netlist $dir {}]
+    set retention [schematic [file join $dir retention]]
+    set path [file join $dir both.spice]
+    set out [open $path w]
+    foreach part [list $plain $retention] {
+        set handle [open $part]
+        puts $out [read $handle]
+        close $handle
+    }
+    close $out
+    return $path
+}
+
+test schematic {both schematics capture every value at every slew at tt, 25 C} -body {
+    lassign [bench schematic [schematics [file join $runs schematic_netlist]] tt] status figures
     list $status $figures [misses schematic]
-} -result {0 {{dcsff_capture_ok = 1}} {}}
+} -result {0 {{dcsff_capture_ok = 1} {rdcsff_capture_ok = 1}} {}}
+
+test schematic_cold {both schematics capture every value at every slew at ss, 1.08 V, -40 C} -constraints knownMiss -body {
+    lassign [bench schematic_cold [schematics [file join $runs schematic_cold_netlist]] ss -40 1.08] status figures
+    list $status $figures [misses schematic_cold]
+} -result {0 {{dcsff_capture_ok = 1} {rdcsff_capture_ok = 1}} {}}
 
 # FAILURES
 

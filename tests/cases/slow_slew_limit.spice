@@ -19,3 +19,8 @@ B4 Q VSS V = V(slave, VSS)
 .model pass sw vt=0.5 vh=0 ron=1k roff=1e12
 .model edge sw vt=0.8 vh=0 ron=1k roff=1e12
 .ends
+
+* The retention flop is the same flop, with SAVE, RESTORE and VDDAO unused.
+.subckt scdoze_rdcsff_1 Q CLK D RESTORE SAVE VDD VDDAO VSS
+X1 Q CLK D VDD VSS scdoze_dcsff_1
+.ends

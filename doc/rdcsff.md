@@ -89,6 +89,23 @@ The flops bench (`signoff sim signoff/scdoze.toml flops --corner tt` and `--corn
 
 The three timing rows stay open in signoff/pending until the two-row redraw carries the revised core into the cell.
 
+## Slow clock edges
+
+scdoze_rdcsff_1 loses captures on slow CLK edges below 125 C. The slowclock bench stores a 1 and then captures a 0, a 1 and a 0 with SAVE and RESTORE low, on straight CLK ramps of the seven slews of the kit's grid with 1 fF on Q (row rdcsff_clock_slew). The figures come from `signoff sim signoff/scdoze.toml slowclock --corner tt --at temp=-40,0,25,60,85,125` and the same at ss, on the extracted netlist of the first core, run on 2026-12-21.
+
+| Corner | CLK slews (20-80%) at which a capture is lost |
+|---|---|
+| tt, 1.2 V, -40 C | 0.6408, 1.263 and 2.5074 ns |
+| tt, 1.2 V, 0 C | 1.263 ns |
+| tt, 1.2 V, 25, 60, 85 and 125 C | none |
+| ss, 1.08 V, -40 C | 0.174, 0.3294, 0.6408, 1.263 and 2.5074 ns |
+| ss, 1.08 V, 0 and 25 C | 0.6408, 1.263 and 2.5074 ns |
+| ss, 1.08 V, 60 C | 1.263 and 2.5074 ns |
+| ss, 1.08 V, 85 C | 2.5074 ns |
+| ss, 1.08 V, 125 C | none |
+
+The keepers of the first core, MN11 and MN12, are gated by qb and qi and share the clock foot sr, so the keeper of the armed sensing node is on at every capture and drains that node while a slow edge rises. The Liberty is taken at tt, 25 C and at ss, 125 C only, where every slew of its grid captures. The row stays open in signoff/pending.
+
 ## Deep-standby power at ss
 
 The specification's row fails at ss. In the always-on row every PMOS of the core has its body on VDDAO, and with VDD off their junctions are reverse biased by VDDAO. In ngspice one sg13_lv_pmos draws about 0.2 nA per um of width at ss, 125 C, whatever its gate and its source and drain areas, and only 0.03 pA at tt, 25 C. The core has 10.58 um of PMOS. The test hand_check in benches/tests/retention.test holds the bench's figure at ss to the balloon alone (a second ngspice run) plus that width times the current of one 1 um PMOS, within 20%; the hand sum is the higher, because the floating core nodes sit at 0.1 to 0.2 V and see less reverse bias. The fix, the core in a gated row with its n-well on VDD and the balloon across the VSS rail in an always-on row, is a change of the row plan (the project's design review, finding 12) and is not built.
