@@ -45,7 +45,7 @@ VK0 vk0 0 {vdd}
 XK0 qk0 qnk0 VSS VSS vk0 vk0 VSS sg13g2_dfrbp_1
 .ic v(xk1.net5)={vdd} v(xk1.net2)=0 v(xk0.net5)=0 v(xk0.net2)={vdd}
 
-.tran 10p 400n 0 0.5n
+.tran 10p 400n 0 0.1n
 .control
 set num_threads=1
 run

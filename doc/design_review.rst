@@ -121,8 +121,9 @@ schematic, and ran ngspice decks on the schematic at tt and ss.
        layout the hold excess is 22.2 ps at tt and 11.8 ps at ss, and the slower clock-to-Q is
        1.20 and 1.22 times that of sg13g2_dfrbp_1.
      - Rows dcsff_hold and dcsff_clock_to_q of the flops bench, met at tt and ss; figures in
-       doc/dcsff.md, "Beside sg13g2_dfrbp_1". The retention flop keeps the first core, so its
-       rows rdcsff_hold and rdcsff_clock_to_q stay open in signoff/pending until its redraw.
+       doc/dcsff.md, "Beside sg13g2_dfrbp_1". The retention flop has the same core, and its rows
+       rdcsff_hold and rdcsff_clock_to_q stay open in signoff/pending for the load that its
+       balloon wiring puts on the slave.
    * - 10
      - On the extracted netlist the characteriser's CLK-to-Q runs at 0.33 to 1.26 ns of CLK slew
        at tt failed to capture. At the edge the keeper of the armed sensing node (MN11 or MN12,
@@ -254,3 +255,9 @@ header's discharge device, which are not built yet.
        discharge device sized for a 90% to 10% fall within 200 ns.
      - Not built yet: the slice bench (rows slice_supply_off and slice_deep_standby) and the
        header's discharge device; signoff/pending has rows for both.
+   * - 25
+     - scdoze_rdcsff_1 kept the first core, whose keepers lost captures on slow CLK edges below
+       125 C (five of seven slews at ss, -40 C).
+     - high
+     - The cell takes the 31-transistor core.
+     - Row rdcsff_clock_slew, six temperatures at tt and ss.

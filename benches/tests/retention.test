@@ -10,8 +10,8 @@ set root [file normalize [file join [file dirname [info script]] .. ..]]
 set deck [file join $root benches retention.sp]
 set cases [file join $root tests cases]
 set cdl [file join $root cells scdoze_rdcsff_1 scdoze_rdcsff_1.cdl]
-# scdoze_rdcsff_1 keeps the first, 26-transistor core until its two-row redraw
-set core_cdl [file join $root benches probes dcsff_26.cdl]
+# The core of scdoze_rdcsff_1 is that of scdoze_dcsff_1, with the same device names.
+set core_cdl [file join $root cells scdoze_dcsff_1 scdoze_dcsff_1.cdl]
 set runs [file join $root build tests retention]
 source [file join $root benches tests deck.tcl]
 set names {held_one held_zero slave_low_mv standby_ratio}
@@ -236,6 +236,40 @@ test width_missing {a missing CDL fails the width sum} -body {
     list [catch {core_pmos_width [file join $cases retention_missing.cdl] $core_cdl} message] $message
 } -match glob -result {1 {couldn't open *retention_missing.cdl*}}
 
+# TIME STEP
+
+# Mismatch sample 11 at tt, which lost the saved 1 numerically as VDD
+# returned when the deck's step was 0.5 ns, rerun on the extracted cells with
+# the deck's step and with a tenth of it. The slave's low point is a few uV,
+# so it is held to 1 % of its 120 mV limit rather than of itself.
+test step_tenfold {a tenth of the deck's step changes no verdict and moves no figure by more than 1 %} -setup {
+    set handle [open $deck]
+    set text [read $handle]
+    close $handle
+    regexp -line {^\.tran (\S+) (\S+) 0 ([0-9.]+)n$} $text line print stop step
+    set fine [file join $runs fine.sp]
+    file mkdir $runs
+    set handle [open $fine w]
+    puts -nonewline $handle [string map [list $line ".tran $print $stop 0 [expr {$step / 10.0}]n"] $text]
+    close $handle
+} -body {
+    set lines [list ".lib [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOSlv.lib] mos_tt_mismatch" \
+        ".option seed=11" ".temp 25" ".param vdd=1.2"]
+    foreach cell {scdoze_rdcsff_1 sg13g2_dfrbp_1} {
+        lappend lines ".include [file join $root build extracted $cell.spice]"
+    }
+    set verdicts {}
+    foreach {name path} [list step_coarse $deck step_fine $fine] {
+        lassign [simulate $name $path $lines] dir status
+        lassign [figures $dir $status] status found
+        lappend verdicts $status [lrange $found 0 1]
+        set value($name) [printed $name]
+    }
+    set ratio [expr {[dict get $value(step_fine) standby_ratio] / [dict get $value(step_coarse) standby_ratio] - 1}]
+    set slave [expr {[dict get $value(step_fine) slave_low_mv] - [dict get $value(step_coarse) slave_low_mv]}]
+    list $step {*}$verdicts [expr {abs($ratio) <= 0.01}] [expr {abs($slave) <= 1.2}]
+} -result {0.1 0 {{held_one = 1} {held_zero = 1}} 0 {{held_one = 1} {held_zero = 1}} 1 1}
+
 # SCHEMATIC
 
 test schematic_tt {the schematic at tt holds both values, loses the slave and meets the standby limit} -body {
@@ -266,7 +300,7 @@ test hand_check {deep-standby power of the schematic at ss is within 20 % of the
     list $status $balloon_status $pmos_status [format %.3f $width] [expr {$core > $balloon}] \
         [agree $figure [expr {$balloon + $core}]] \
         [agree $figure [expr {$balloon + 2 * $core}]] [agree $figure [expr {$balloon + $core / 2}]]
-} -match glob -result {0 0 0 10.580 1 agree {bench * pW, hand * pW} {bench * pW, hand * pW}}
+} -match glob -result {0 0 0 9.800 1 agree {bench * pW, hand * pW} {bench * pW, hand * pW}}
 
 set failed $tcltest::numTests(Failed)
 cleanupTests

@@ -136,7 +136,7 @@ test schematic {both schematics capture every value at every slew at tt, 25 C} -
     list $status $figures [misses schematic]
 } -result {0 {{dcsff_capture_ok = 1} {rdcsff_capture_ok = 1}} {}}
 
-test schematic_cold {both schematics capture every value at every slew at ss, 1.08 V, -40 C} -constraints knownMiss -body {
+test schematic_cold {both schematics capture every value at every slew at ss, 1.08 V, -40 C} -body {
     lassign [bench schematic_cold [schematics [file join $runs schematic_cold_netlist]] ss -40 1.08] status figures
     list $status $figures [misses schematic_cold]
 } -result {0 {{dcsff_capture_ok = 1} {rdcsff_capture_ok = 1}} {}}

@@ -12,8 +12,8 @@ set gds [file join $runs cases.gds]
 file delete -force $runs
 file mkdir $runs
 
-# Metal2 tracks of the first flop core over the rails, which the retention
-# flop keeps until its two-row redraw
+# qi on Metal2 over the VSS rail from the core to the balloon, until the
+# retention flop's two-row redraw
 set redraw {scdoze_rdcsff_1}
 
 # HELPERS

@@ -117,7 +117,7 @@ benches/probes/sizing.tcl is the sizing study of the flop core. It writes each o
 | char/ | the characteriser and its tests |
 | lib/ | Liberty at the typical and slow corners, written by the characteriser |
 | lef/ | LEF abstracts, written by Magic |
-| tcl/ | the layout procedures (namespace scdoze), the 31-transistor core of scdoze_dcsff_1 (tcl/dcsff.tcl), the cell builder tcl/build.tcl that Magic runs, and their tests in tcl/tests; scdoze_rdcsff_1 places the first, 26-transistor core in its own layout source |
+| tcl/ | the layout procedures (namespace scdoze), the 31-transistor core of scdoze_dcsff_1 (tcl/dcsff.tcl), the cell builder tcl/build.tcl that Magic runs, and their tests in tcl/tests; the layout sources of scdoze_dcsff_1 and scdoze_rdcsff_1 both place that core |
 | benches/ | ngspice benches of the specification's rows and our own, the probes behind the cell notes, and their tests in benches/tests |
 | checks/ | our own layout checks and their tests in checks/tests |
 | tests/cases/ | netlists and inputs that our tests run on; tests/known_misses lists the cases that fail and do not fail CI |
