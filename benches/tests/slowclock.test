@@ -81,6 +81,33 @@ test last_edge {a flop that takes no edge after 60 ns fails the last check} -bod
     list $status $figures [misses last_edge]
 } -result {0 {{dcsff_capture_ok = 0} {rdcsff_capture_ok = 0}} {zero_c0 zero_c1 zero_c2 zero_c3 zero_c4 zero_c5 zero_c6 zero_c7 zero_c8 zero_c9 zero_c10 zero_c11 zero_c12 zero_c13}}
 
+# TIME STEP
+
+# The ideal flop and the one that misses the slowest edge, rerun with the
+# deck's step cut tenfold. No transistor-level case is rerun here, because a
+# tenfold run of the 14 extracted flops takes about an hour.
+test step_tenfold {a tenth of the deck's step gives the same figures and misses} -setup {
+    set handle [open $deck]
+    set text [read $handle]
+    close $handle
+    regexp -line {^\.tran ([0-9.]+)p (\S+)$} $text line step stop
+    set fine [file join $runs fine.sp]
+    file mkdir $runs
+    set handle [open $fine w]
+    puts -nonewline $handle [string map [list $line ".tran [expr {$step / 10.0}]p $stop"] $text]
+    close $handle
+} -body {
+    set found {}
+    foreach {name path} [list coarse_ideal $deck fine_ideal $fine coarse_slowest $deck fine_slowest $fine] \
+            netlist {slow_ideal.spice slow_ideal.spice slow_slew_limit.spice slow_slew_limit.spice} {
+        set lines [header "" 25 1.2]
+        lappend lines ".include [file join $cases $netlist]"
+        lassign [simulate $name $path $lines] dir status
+        lappend found [figures $dir $status] [misses $name]
+    }
+    list $step {*}$found
+} -result {5 {0 {{dcsff_capture_ok = 1} {rdcsff_capture_ok = 1}}} {} {0 {{dcsff_capture_ok = 1} {rdcsff_capture_ok = 1}}} {} {0 {{dcsff_capture_ok = 0} {rdcsff_capture_ok = 0}}} {zero_a6 zero_c6 zero_a13 zero_c13} {0 {{dcsff_capture_ok = 0} {rdcsff_capture_ok = 0}}} {zero_a6 zero_c6 zero_a13 zero_c13}}
+
 # ONE CELL ALONE
 
 test retention_slowest_edge {a retention flop that takes no edge with a full ramp over 3 ns fails its own figure alone} -body {
