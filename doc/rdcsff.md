@@ -82,6 +82,8 @@ The retention rows are from `signoff sim signoff/scdoze.toml retention` (bench r
 
 The 30 mismatch samples gave a standby ratio of 0.152 to 0.201 at tt. The bench takes sg13g2_dfrbp_1's leakage as the mean of its two stored values with CLK low, on its extracted netlist: 515 pW at tt and 2627 pW at ss.
 
+The retention bench's longest time step is 0.1 ns. At 0.5 ns the balloon of some mismatch samples flipped within one step as VDD returned, which no finer step showed. At a tenth of 0.1 ns the bench's 32 runs of the rows (tt, ss and the 30 samples at tt, on the extraction committed with this note, their decks rerun outside the repository on 2026-12-21) gave the same verdicts and standby ratios, and the slave's low point moved by at most 0.0001 mV. The test step_tenfold in benches/tests/retention.test reruns sample 11 so.
+
 The flops bench (`signoff sim signoff/scdoze.toml flops --corner tt` and `--corner ss`, extracted netlists, run on 2026-12-21) measures the cell beside sg13g2_dfrbp_1. Its slave nodes carry the SAVE and RESTORE stacks, the clear and the wiring to the balloon, so it is slower than scdoze_dcsff_1 (297 ps clock-to-Q at tt against 217 ps).
 
 | Row | Limit | tt | ss |
