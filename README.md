@@ -35,7 +35,7 @@ ngspice runs on the IHP models need `PDK=ihp-sg13g2`. The Makefile sets it, beca
 
 ## Characterisation
 
-char/char.tcl reads the netlist that `signoff extract` writes for each cell and runs ngspice at every corner of signoff/scdoze.toml, in a pool of `JOBS` workers with one run folder and one ngspice thread each. It writes build/lib/scdoze_tt_1p20V_25C.lib and build/lib/scdoze_ss_1p08V_125C.lib in the kit's units, thresholds and index grids. char/specify.tcl then puts a specify block, taken from the typical Liberty, into each cell's Verilog model.
+char/char.tcl reads the netlist that `signoff extract` writes for each cell and runs ngspice at every corner of signoff/scdoze.toml, in a pool of `JOBS` workers with one run folder and one ngspice thread each. It writes build/lib/scdoze_tt_1p20V_25C.lib and build/lib/scdoze_ss_1p08V_125C.lib in the kit's units, thresholds and index grids. The cells are meant for -40 to 125 C, with VDD and VDDAO from 1.08 to 1.2 V. The Liberty files are taken at tt, 1.2 V, 25 C and at ss, 1.08 V, 125 C. char/specify.tcl then puts a specify block, taken from the typical Liberty, into each cell's Verilog model.
 
 The figures are defined as follows.
 

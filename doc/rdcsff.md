@@ -63,7 +63,7 @@ The keeper and inverter of dcs2 at the core's right end leave no Metal1 or Metal
 
 ## Figures
 
-The retention rows are from `signoff sim signoff/scdoze.toml retention` (bench retention, benches/retention.sp, extracted netlist, tt and ss and 30 mismatch samples at tt), the toggle count from `signoff sim signoff/scdoze.toml toggle`, and the Liberty figures from `make lib`, all on the views committed with this note. Delays are at 18.6 ps input slew and 1 fF load.
+The retention rows are from `signoff sim signoff/scdoze.toml retention` (bench retention, benches/retention.sp, extracted netlist, tt and ss and 30 mismatch samples at tt), the toggle count from `signoff sim signoff/scdoze.toml toggle`, and the Liberty figures from `make lib`, all on the views committed with this note. Delays are at 18.6 ps input slew and 1 fF load. These figures and those of the flops bench below are taken at the two corners of the table only. The slow-clock row alone spans -40 to 125 C at both corners, and holds there (section Slow clock edges).
 
 | Figure | tt, 25 C, 1.2 V | ss, 125 C, 1.08 V | Limit |
 |---|---|---|---|
