@@ -80,19 +80,61 @@ foreach line [split $text \n] {
 
 # EVERY TEST FILE
 
+# The files run side by side, as many at a time as the machine has cores,
+# since each runs its ngspice decks one after another. Each file's output is
+# printed whole, in file order, once all have ended.
+proc cores {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        return 1
+    }
+    return $count
+}
+
+proc start {path} {
+    global verbose running
+    set pipe [open |[list [info nameofexecutable] $path -verbose $verbose 2>@1]]
+    fconfigure $pipe -blocking 0
+    set ::printed($path) ""
+    fileevent $pipe readable [list collect $pipe $path]
+    incr running
+}
+
+proc collect {pipe path} {
+    global running
+    append ::printed($path) [read $pipe]
+    if {![eof $pipe]} {
+        return
+    }
+    # A blocking close waits for the file and reports its exit status.
+    fconfigure $pipe -blocking 1
+    set ::broken($path) [catch {close $pipe}]
+    incr running -1
+    set ::ended $path
+}
+
 set files [lsort [glob -directory $suite *.test]]
+set waiting $files
+set running 0
+set width [cores]
+while {[llength $waiting] || $running} {
+    while {[llength $waiting] && $running < $width} {
+        start [lindex $waiting 0]
+        set waiting [lrange $waiting 1 end]
+    }
+    vwait ended
+}
+
 set marked {}
 foreach path $files {
     set file [relative $path]
-    set pipe [open |[list [info nameofexecutable] $path -verbose $verbose 2>@1]]
-    while {[gets $pipe line] >= 0} {
+    foreach line [split [string trimright $printed($path) \n] \n] {
         puts $line
         if {[regexp {^\+\+\+\+ (\S+) SKIPPED: (.*)$} $line -> name constraints]
                 && [regexp {\mknownMiss\M} $constraints]} {
             lappend marked [list $file $name]
         }
     }
-    if {[catch {close $pipe}]} {
+    if {$broken($path)} {
         set failed 1
     }
 }
